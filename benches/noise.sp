@@ -1,0 +1,43 @@
+cuedrive output noise and dynamic range
+.param gain=1 cload=100p
+.include ../circuits/cuedrive.spice
+.include ../circuits/cuedrive_load.spice
+.option method=gear reltol=1e-4
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vmid mid_src 0 1.3
+Rmid mid_src vmid 10
+Ibias 0 ibias 5u
+Ribias ibias 0 10meg
+Vin in_src 0 dc 1.3 ac 1
+Rin in_src inp 1k
+
+* GAIN AND HOLD PINS
+Vsel1 s1 0 {vddd*(gain==1)}
+Vsel2 s2 0 {vddd*(gain==2)}
+Vsel4 s4 0 {vddd*(gain==4)}
+Vsel8 s8 0 {vddd*(gain==8)}
+Vhold sh 0 0
+Rsel1 s1 sel1 1k
+Rsel2 s2 sel2 1k
+Rsel4 s4 sel4 1k
+Rsel8 s8 sel8 1k
+Rhold sh hold 1k
+
+* DRIVER
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XLOAD out 0 cuedrive_load cl={cload}
+
+.control
+set num_threads=1
+op
+noise v(out) vin dec 20 10 100k
+setplot noise2
+let vn_uv = onoise_total*1e6
+let dr_db = 20*log10(0.5/sqrt(2)/onoise_total)
+echo "vn_out_uv = $&vn_uv"
+echo "dr_db = $&dr_db"
+.endc
+.end

@@ -1,0 +1,62 @@
+cuedrive overload at gain 8, 20 us of overdrive each way
+.param gain=8 cload=100p
+.include ../circuits/cuedrive.spice
+.include ../circuits/cuedrive_load.spice
+.option method=gear reltol=1e-4
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vmid mid_src 0 1.3
+Rmid mid_src vmid 10
+Ibias 0 ibias 5u
+Ribias ibias 0 10meg
+* 1.3 V, then 1.6 V and 1.0 V for 20 us each; gain 8 would need 3.7 V and -1.1 V out
+Vin in_src 0 pwl(0 1.3 10u 1.3 10.05u 1.6 30u 1.6 30.05u 1.3 70u 1.3 70.05u 1.0 90u 1.0 90.05u 1.3 130u 1.3)
+Rin in_src inp 1k
+
+* GAIN AND HOLD PINS
+Vsel1 s1 0 {vddd*(gain==1)}
+Vsel2 s2 0 {vddd*(gain==2)}
+Vsel4 s4 0 {vddd*(gain==4)}
+Vsel8 s8 0 {vddd*(gain==8)}
+Vhold sh 0 0
+Rsel1 s1 sel1 1k
+Rsel2 s2 sel2 1k
+Rsel4 s4 sel4 1k
+Rsel8 s8 sel8 1k
+Rhold sh hold 1k
+
+* DRIVER
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XLOAD out 0 cuedrive_load cl={cload}
+
+.control
+set num_threads=1
+tran 10n 130u 0 20n
+meas tran out_ref avg v(out) from=5u to=10u
+meas tran idd_ref avg i(vdd) from=5u to=10u
+let out_err = abs(v(out) - out_ref)/abs(out_ref)
+let idd_err = abs(i(vdd) - idd_ref)/abs(idd_ref)
+let bad = (out_err > 0.01) | (idd_err > 0.01)
+let after_high = bad*(time > 30.05u)*(time < 70u)*time
+let after_low = bad*(time > 90.05u)*time
+let recover_high = vecmax(after_high) - 30.05u
+let recover_low = vecmax(after_low) - 90.05u
+let high_us = 1e6*recover_high
+let low_us = 1e6*recover_low
+if high_us < 0
+  let high_us = 0
+end
+if low_us < 0
+  let low_us = 0
+end
+let recover_us = high_us
+if low_us > high_us
+  let recover_us = low_us
+end
+echo "recover_high_us = $&high_us"
+echo "recover_low_us = $&low_us"
+echo "recover_us = $&recover_us"
+.endc
+.end
