@@ -1,5 +1,3 @@
-"""Waveform reading, THD and settling measurements for the cuedrive benches."""
-
 from .wave import MeasError, Wave, read_params, read_wrdata
 from .thd import ThdResult, thd
 from .settle import SettleResult, settle

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Print settling figures from the step.dat and step.par files that a step deck wrote in its run folder."""
 
 import os
 import sys

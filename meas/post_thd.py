@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Print THD figures from the thd.dat and thd.par files that a THD deck wrote in its run folder."""
 
 import os
 import sys
@@ -22,7 +21,8 @@ def main():
     names = params.get("names", "out").split()
     wave = read_wrdata(folder / "thd.dat")
     if len(names) != len(wave.signals):
-        raise MeasError(f"thd.par names {len(names)} signals, thd.dat holds {len(wave.signals)}")
+        raise MeasError(f"thd.dat holds {len(wave.signals)} signals and thd.par names {len(names)} "
+                        f"({' '.join(names)}); give one name a signal in `names =`")
     if len(set(names)) != len(names):
         raise MeasError(f"thd.par names a signal twice: {' '.join(names)}")
 

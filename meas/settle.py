@@ -1,5 +1,3 @@
-"""Settling time of a step response to a band around its final value."""
-
 import math
 from dataclasses import dataclass
 

@@ -1,5 +1,3 @@
-"""Total harmonic distortion of a coherently sampled sine."""
-
 import math
 from dataclasses import dataclass
 

@@ -1,5 +1,3 @@
-"""Reading of ngspice wrdata files and of the small key files that benches write beside them."""
-
 import math
 from dataclasses import dataclass
 from pathlib import Path

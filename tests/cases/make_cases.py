@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the measurement test cases in this folder. Run from anywhere: python3 tests/cases/make_cases.py"""
 
 import math
 from pathlib import Path
@@ -78,6 +77,7 @@ def write_step(folder, taus):
 
 
 def main():
+    print(f"make_cases.py: writing the generated test cases in {HERE}")
     write_thd("thd_sine", SETTLE_PERIODS + PERIODS)
     write_thd("thd_truncated", PERIODS - 0.5)
     write_thd("thd_garbled", SETTLE_PERIODS + PERIODS, garble_row=100)

@@ -1,0 +1,13 @@
+# Measurement test cases
+
+make_cases.py generated every file in the folders below; rerun it after changing it
+(`python3 tests/cases/make_cases.py`). The waveform files follow ngspice's wrdata layout, which
+has no room for a comment line, so this note marks them as generated.
+
+| Folder | Content |
+|---|---|
+| thd_sine | 5 kHz sine, one settling period with a start transient and four recorded periods; out with HD2 at -66 dBc and HD3 at -60 dBc, tap with HD3 at -80 dBc and HD5 at -86 dBc |
+| thd_truncated | the same, cut to 3.5 periods |
+| thd_garbled | the same, with a text line in the data |
+| step_slow_rise | 0.8 V to 1.8 V with tau 100 ns, back with tau 50 ns |
+| step_slow_fall | 0.8 V to 1.8 V with tau 50 ns, back with tau 100 ns |
