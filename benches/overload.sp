@@ -38,21 +38,21 @@ meas tran out_ref avg v(out) from=5u to=10u
 meas tran idd_ref avg i(vdd) from=5u to=10u
 let out_err = abs(v(out) - out_ref)/abs(out_ref)
 let idd_err = abs(i(vdd) - idd_ref)/abs(idd_ref)
-let bad = (out_err > 0.01) | (idd_err > 0.01)
-let after_high = bad*(time > 30.05u)*(time < 70u)*time
-let after_low = bad*(time > 90.05u)*time
+let bad = (out_err gt 0.01) or (idd_err gt 0.01)
+let after_high = bad*(time gt 30.05u)*(time lt 70u)*time
+let after_low = bad*(time gt 90.05u)*time
 let recover_high = vecmax(after_high) - 30.05u
 let recover_low = vecmax(after_low) - 90.05u
 let high_us = 1e6*recover_high
 let low_us = 1e6*recover_low
-if high_us < 0
+if high_us lt 0
   let high_us = 0
 end
-if low_us < 0
+if low_us lt 0
   let low_us = 0
 end
 let recover_us = high_us
-if low_us > high_us
+if low_us gt high_us
   let recover_us = low_us
 end
 echo "recover_high_us = $&high_us"
