@@ -2,7 +2,7 @@
 
 * EIGHT EQUAL UNITS
 * Units of w=2u l=116u, about 15 kOhm at tt. At w=2u two units match to 0.08% sigma in the kit's
-* mismatch model (0.17% at w=1u), and each adds only about 30 fF to the substrate, which keeps the
+* mismatch model (0.17% at w=1u), and each adds only about 27 fF to the substrate, which keeps the
 * tap pole well above the loop crossover.
 XR1 out n1 vss rppd w=2u l=116u
 XR2 n1 n2 vss rppd w=2u l=116u
