@@ -1,0 +1,12 @@
+# CORE SIZING
+GMID_DIR := build/gmid
+SIZING_DIR := build/sizing
+
+tables: $(GMID_DIR)/tables.npz
+
+$(GMID_DIR)/tables.npz: design/gmid_sweep.sp design/build_tables.py
+	$(PYTHON) design/build_tables.py --out $(GMID_DIR) --jobs 2
+
+sizing: tables
+	@mkdir -p $(SIZING_DIR)
+	$(PYTHON) design/size_core.py --tables $(GMID_DIR)/tables.npz --out $(SIZING_DIR)/report.txt
