@@ -31,19 +31,31 @@ XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold inn fb cuedrive_open
 Vinj fb inn dc 0 ac 1
 Iinj 0 fb dc 0 ac 0
 XLOAD out 0 cuedrive_load cl={cload}
+.nodeset v(out)=1.3
+
+* OPERATING-POINT FIXTURE
+* M10's gate and the diode midpoints rest on the pseudo-resistors, up to 1e16 Ohm cold, so
+* with hold low their operating point is what hold left behind, which no DC solution finds
+* by itself. The inductors tie them to vbo at DC, as hold does, and exceed 1e14 Ohm from
+* 0.1 Hz up, so AC and noise see the open pseudo-resistors.
+Lfix xdut.xcore.g10 xdut.vbo 1e15
+Lfix1 xdut.xcore.pr1 xdut.vbo 1e15
+Lfix2 xdut.xcore.pr2 xdut.vbo 1e15
 
 .control
 set num_threads=1
 op
 ac dec 40 0.1 1g
+set voltage_run = $curplot
 alter Vinj acmag=0
 alter Iinj acmag=1
 ac dec 40 0.1 1g
+set current_run = $curplot
 
-let vx1 = ac1.v(fb)
-let ix1 = ac1.i(vinj)
-let vx2 = ac2.v(fb)
-let ix2 = ac2.i(vinj)
+let vx1 = {$voltage_run}.v(fb)
+let ix1 = {$voltage_run}.i(vinj)
+let vx2 = {$current_run}.v(fb)
+let ix2 = {$current_run}.i(vinj)
 let loop = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)

@@ -29,6 +29,16 @@ Rhold sh hold 1k
 * DRIVER
 XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
 XLOAD out 0 cuedrive_load cl={cload}
+.nodeset v(out)=1.3
+
+* OPERATING-POINT FIXTURE
+* M10's gate and the diode midpoints rest on the pseudo-resistors, up to 1e16 Ohm cold, so
+* with hold low their operating point is what hold left behind, which no DC solution finds
+* by itself. The inductors tie them to vbo at DC, as hold does, and exceed 1e14 Ohm from
+* 0.1 Hz up, so AC and noise see the open pseudo-resistors.
+Lfix xdut.xopen.xcore.g10 xdut.xopen.vbo 1e15
+Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e15
+Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e15
 
 .control
 set num_threads=1

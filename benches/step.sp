@@ -19,7 +19,8 @@ Vsel1 s1 0 {vddd*(gain==1)}
 Vsel2 s2 0 {vddd*(gain==2)}
 Vsel4 s4 0 {vddd*(gain==4)}
 Vsel8 s8 0 {vddd*(gain==8)}
-Vhold sh 0 0
+* hold from the operating point, released at 1 us as after reset
+Vhold sh 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 Rsel1 s1 sel1 1k
 Rsel2 s2 sel2 1k
 Rsel4 s4 sel4 1k
@@ -29,6 +30,7 @@ Rhold sh hold 1k
 * DRIVER
 XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
 XLOAD out 0 cuedrive_load cl={cload}
+.nodeset v(out)=0.8
 
 .control
 set num_threads=1

@@ -5,11 +5,12 @@ cuedrive transfer, every gain in turn through the level shifters and gain switch
 .option method=gear reltol=1e-4
 
 * SCHEDULE
-* Each gain holds two input levels for settle_g each. The input moves to the first level of the
-* next gain before that gain is selected, so the output never leaves its range. The input starts at
-* mid-scale, where the operating point converges, and reaches the first level after one ramp.
-.param settle1=1.5u settle2=2u settle4=3u settle8=4u
-.param start2={2*settle1} start4={start2+2*settle2} start8={start4+2*settle4}
+* Hold stands at first, as after a reset, so the operating point finds M10's gate at vbo. Each gain
+* then holds two input levels for settle_g each. The input moves to the first level of the next gain
+* before that gain is selected, so the output never leaves its range.
+.param hold_end=1u settle1=1.5u settle2=2u settle4=3u settle8=4u
+.param start1={hold_end+0.5u} start2={start1+2*settle1} start4={start2+2*settle2}
+.param start8={start4+2*settle4}
 .param stop={start8+2*settle8}
 .param lead=0.2u ramp=0.1u edge=1n overlap=20n
 
@@ -23,7 +24,7 @@ Ribias ibias 0 10meg
 
 * INPUT
 Vin in_src 0 pwl(
-+ 0 1.3 {ramp} 0.9 {settle1} 0.9 {settle1+ramp} 1.7
++ 0 1.3 {start1} 1.3 {start1+ramp} 0.9 {start1+settle1} 0.9 {start1+settle1+ramp} 1.7
 + {start2} 1.7 {start2+ramp} 0.9 {start2+settle2} 0.9 {start2+settle2+ramp} 1.7
 + {start4} 1.7 {start4+ramp} 1.1 {start4+settle4} 1.1 {start4+settle4+ramp} 1.5
 + {start8} 1.5 {start8+ramp} 1.2 {start8+settle8} 1.2 {start8+settle8+ramp} 1.4)
@@ -37,7 +38,7 @@ Vs2 s2 0 pwl(0 0 {start2+lead} 0 {start2+lead+edge} {vddd}
 Vs4 s4 0 pwl(0 0 {start4+lead} 0 {start4+lead+edge} {vddd}
 + {start8+lead+overlap} {vddd} {start8+lead+overlap+edge} 0)
 Vs8 s8 0 pwl(0 0 {start8+lead} 0 {start8+lead+edge} {vddd})
-Vsh sh 0 0
+Vsh sh 0 pwl(0 {vddd} {hold_end} {vddd} {hold_end+edge} 0)
 Rs1 s1 b1 100
 Rs2 s2 b2 100
 Rs4 s4 b4 100
@@ -53,13 +54,13 @@ XBH hold bh vddd 0 sg13g2_buf_2
 XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 
-.csparam settle1={settle1} start2={start2} settle2={settle2} start4={start4} settle4={settle4}
+.csparam start1={start1} settle1={settle1} start2={start2} settle2={settle2} start4={start4} settle4={settle4}
 .csparam start8={start8} settle8={settle8} stop={stop}
 
 .control
 set num_threads=1
 save v(out) v(inp) v(vmid)
-tran 5n $&stop
+tran 20n $&stop
 
 * LEVELS
 * Each level is averaged over its last 50 ns, against vmid at the pin. A measure that fails leaves
@@ -67,7 +68,7 @@ tran 5n $&stop
 let out_rel = v(out) - v(vmid)
 let in_rel = v(inp) - v(vmid)
 let level_end = vector(8)
-let level_end[0] = settle1
+let level_end[0] = start1 + settle1
 let level_end[1] = start2
 let level_end[2] = start2 + settle2
 let level_end[3] = start4
