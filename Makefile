@@ -1,8 +1,10 @@
 # cuedrive build and checks
 PYTHON ?= python3
 SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL_BENCHES := loop thd noise step offset idd transfer overload
 
-.PHONY: all tables sizing rtl test signoff typical clean
+.PHONY: all test signoff check typical clean
 
 all: tables rtl
 
@@ -11,10 +13,20 @@ include $(wildcard mk/*.mk)
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole; the open rows print afterwards either way.
 signoff: all
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open rows (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+typical: all
+	@for bench in $(TYPICAL_BENCHES); do \
+	  $(SIGNOFF) sim signoff/cuedrive.toml $$bench --corner tt || exit 1; \
 	done
 
 clean:

@@ -41,6 +41,8 @@ XLOAD out 0 cuedrive_load cl={cload}
 Lfix xdut.xcore.g10 xdut.vbo 1e15
 Lfix1 xdut.xcore.pr1 xdut.vbo 1e15
 Lfix2 xdut.xcore.pr2 xdut.vbo 1e15
+Lfix3 xdut.xcore.pr3 xdut.vbo 1e15
+Lfix4 xdut.xcore.pr4 xdut.vbo 1e15
 
 .control
 set num_threads=1

@@ -39,6 +39,8 @@ XLOAD out 0 cuedrive_load cl={cload}
 Lfix xdut.xopen.xcore.g10 xdut.xopen.vbo 1e15
 Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e15
 Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e15
+Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e15
+Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e15
 
 .control
 set num_threads=1

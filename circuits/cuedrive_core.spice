@@ -30,27 +30,23 @@ XCB v1 g10 cap_cmim w=30u l=30u                           ; level shift, 1.35 pF
 XCP1 vdd v1 cap_cmim w=13u l=13u                          ; 0.25 pF lowers the output stage's fT to the Butterworth ratio
 
 * PSEUDO-RESISTORS
-* Two diodes in each direction, about 10 TOhm at rest. Longer stacks leave g10 undefined
-* within the simulator's current tolerance, so the operating point fails with hold low.
+* Three diodes in each direction, so that a clamped V1 excursion of 0.65 V puts little more
+* than 0.2 V on each and Cb loses under 1 mV in 20 us at 125 C.
 XMR1 g10 g10 pr1 pr1 sg13_hv_pmos w=0.5u l=2u
-XMR2 pr1 pr1 vbo vbo sg13_hv_pmos w=0.5u l=2u
-XMR3 vbo vbo pr2 pr2 sg13_hv_pmos w=0.5u l=2u
-XMR4 pr2 pr2 g10 g10 sg13_hv_pmos w=0.5u l=2u
+XMR2 pr1 pr1 pr2 pr2 sg13_hv_pmos w=0.5u l=2u
+XMR3 pr2 pr2 vbo vbo sg13_hv_pmos w=0.5u l=2u
+XMR4 vbo vbo pr3 pr3 sg13_hv_pmos w=0.5u l=2u
+XMR5 pr3 pr3 pr4 pr4 sg13_hv_pmos w=0.5u l=2u
+XMR6 pr4 pr4 g10 g10 sg13_hv_pmos w=0.5u l=2u
 
 * V1 CLAMP
-* r1 copies V1 at the quiescent point, and the clamps conduct once V1 leaves it by about
-* 0.45 V, so that Cb never moves M10's gate far enough to discharge through the diodes.
-XM9R r1 r1 vdd vdd sg13_hv_pmos w=5u l=0.5u               ; one M9 finger at 2.5 uA, the quiescent density
-XRDA r1 cla vss rppd w=0.5u l=120u                        ; 62 kOhm, 0.45 V at the 7.3 uA left by M9R
-XRDB clb r1 vss rppd w=0.5u l=236u                        ; 122 kOhm, 0.45 V at the 3.7 uA left by the upper diode
-XMND glo glo cla vss sg13_hv_nmos w=10u l=0.5u ng=2       ; reference diode of the lower clamp, 2.5 uA
-XMPD ghi ghi clb vdd sg13_hv_pmos w=10u l=0.5u ng=2       ; reference diode of the upper clamp, 2.5 uA
-XMCLL vdd glo v1 vss sg13_hv_nmos w=40u l=0.5u ng=8       ; 4 times the reference, 10 uA at the threshold
-XMCLH vss ghi v1 vdd sg13_hv_pmos w=20u l=0.5u ng=4       ; 2 times the reference, 5 uA at the threshold
-XMCP1 glo vbp vdd vdd sg13_hv_pmos w=2.5u l=2u            ; 2.5 uA from the tail bias
-XMCP2 clb vbp vdd vdd sg13_hv_pmos w=7.5u l=2u            ; 8.4 uA
-XMCN1 cla vbo vss vss sg13_hv_nmos w=6u l=0.5u            ; 10 uA
-XMCN2 ghi vbo vss vss sg13_hv_nmos w=2u l=0.5u            ; 4.7 uA at this drain voltage
+* r1 copies V1 at the quiescent point. A PMOS diode each way between them conducts once V1
+* leaves r1 by about a threshold, so that Cb never moves M10's gate far enough to discharge
+* through the pseudo-resistors. r1 carries 5.6 uA, more than the first stage can push.
+XM9R r1 r1 vdd vdd sg13_hv_pmos w=5u l=0.5u               ; one M9 finger at the quiescent density
+XMCN r1 vbo vss vss sg13_hv_nmos w=4u l=0.5u               ; one vbo unit, 5.6 uA
+XMCU r1 r1 v1 v1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 high, own well
+XMCL v1 v1 r1 r1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 low, own well
 
 * HOLD SWITCH
 XMH g10 hold hh vss sg13_hv_nmos w=1u l=0.45u
