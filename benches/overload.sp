@@ -34,11 +34,11 @@ XLOAD out 0 cuedrive_load cl={cload}
 
 * OPERATING-POINT FIXTURE
 * The pseudo-resistors' diode midpoints rest on up to 1e16 Ohm cold, which no DC solution finds by
-* itself. The inductors tie them to vbo at DC and stay open over the record.
-Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e15
-Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e15
-Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e15
-Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e15
+* itself. The inductors tie them to vbo at DC and stay above 1e12 Ohm over the record.
+Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e9
+Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e9
+Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e9
+Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .nodeset v(out)=1.3
 
 .control
