@@ -1,0 +1,97 @@
+# cuedrive
+
+cuedrive is a programmable-gain driver for capacitive loads in IHP SG13G2. It takes a sensor signal around a 1.3 V mid-scale and drives a pad, a board trace and an ADC sampling network of 75 to 125 pF with a non-inverting gain of 1, 2, 4 or 8. It runs from 3.0 to 3.6 V over -40 to 125 C and draws about 86 uA at 3.3 V.
+
+The amplifier is a two-stage class-AB design with recycling current-buffer Miller compensation. The rppd-degenerated NMOS sinks of the PMOS folded-cascode first stage also serve as the current buffer: the cap_cmim Cc runs from the output to the source of M8, so compensation costs no extra device or current. The output stage is a PMOS common-source device driven directly from the first stage and an NMOS device driven through a cap_cmim level shift, biased by diode pseudo-resistors and a hold switch.
+
+```
+                          vdd 3.3 V
+                             |
+  ibias 5 uA ---> [bias] ----+---- vbp vbpc vbnc vbn vbo ----+
+                                                             v
+  inp -----------------------------------> [core] ----------+--- out ---> [load] pad, trace, ADC
+                              inn -------> PMOS folded cascode, recycling current buffer,
+                               ^           class-AB output, V1 clamp, hold switch
+                               |                 ^ hold
+                        [4 gain switches] <---- out, t2, t4, t8 ---- [ladder 4R 2R R R] ---- vmid 1.3 V
+                               ^ en, enb (3.3 V)
+                        [5 level shifters]
+                               ^ sel1 sel2 sel4 sel8 hold (1.2 V)
+  clk, rst_n, gain[3:0] ---> [cuedrive_ctrl, SystemVerilog on vddd]
+```
+
+## Results
+
+Every figure below is from the transistor-level schematic, simulated by `signoff run signoff/cuedrive.toml` at all five corners of the locked corner set (tt 3.3 V 27 C; ss 3.0 V at -40 and 125 C; ff 3.6 V at -40 and 125 C, with resistors and capacitors at their matching corners). No layout is drawn yet, so no figure is from an extracted netlist.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 61.6 deg (125 pF) | 54.4 deg, ff_hot 125 pF |
+| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 17.2 dB (75 pF) | 16.2 dB, ss_cold 75 pF |
+| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 3.92 MHz | 2.74 MHz, ss_hot |
+| Phase margin, gains 2, 4, 8 | at least 50 deg | 70.1 deg (gain 2, 125 pF) | 65.6 deg, ff_cold |
+| Gain margin, gains 2, 4, 8 | at least 10 dB | 17.3 dB (gain 2, 75 pF) | 16.3 dB, ss_cold |
+| THD, 5 kHz, 2 Vpp, gain 4, 100 pF | at most -70 dBc | -106.8 dBc | -91.2 dBc, ff_hot |
+| THD, 1 kHz, 1 Vpp, gain 1 (stretch) | at most -80 dBc | -125.6 dBc | -109.5 dBc, ff_hot |
+| Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.1 dB | 81.5 dB, ss_hot |
+| Settling to 0.1 %, 0.8 to 1.8 V step | at most 2 us | 0.49 us | 0.54 us, ss_hot |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.95 mV | (tt only) |
+| Supply current, 3.3 V, 27 C | at most 120 uA | 85.8 uA | (tt only) |
+| Overload recovery, gain 8, project row | at most 20 us | 1.93 us | 2.32 us, ss_hot |
+
+The rows that are not met yet, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason. The gain-error row of the transfer bench, the co-simulated sequence and start-up rows, the Verilog-A model, the logic's bench and flow, and the drawn core are among them.
+
+### Sizing script against the loop bench
+
+`make sizing` sizes the core from gm/ID tables that `make tables` sweeps in ngspice, following the recycling current-buffer paper (Wang et al., Section II, eqs. 3, 4, 9 and 10). `python3 design/size_core.py --tables build/gmid/tables.npz --netlist circuits/cuedrive_core.spice` predicts the loop of the netlist as drawn. At tt, gain 1, 100 pF:
+
+| Quantity | Script (model) | Loop bench (schematic) |
+|---|---|---|
+| Complex pole pair | 14.5 MHz, damping 0.51 | not extracted |
+| LHP zero | 16.6 MHz | not extracted |
+| Unity-gain frequency | 3.98 MHz | 3.92 MHz |
+| Phase margin | 81.6 deg | 67.3 deg |
+| Gain margin | 13.7 dB | 18.2 dB |
+
+The loop bench measures the loop gain by Tian's double injection and does not fit poles or zeros to it. The phase-margin gap is tracked in `doc/design_notes.md`.
+
+## Set-up
+
+The project needs the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on these machines. signoff judges every row. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Run the driver's main benches at the typical corner:
+
+```
+make typical
+```
+
+Run the tests, which are the project's test command and what CI runs after building everything from source:
+
+```
+make check
+```
+
+`make check` runs the pytest suite and then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Run times
+
+Timed once on this 8-core machine:
+
+| Run | Time |
+|---|---|
+| thd at gain 4, 5 kHz, tt (ngspice alone) | 10.8 s |
+| thd at gain 1, 1 kHz, tt (ngspice alone) | 11.9 s |
+| Whole `signoff run signoff/cuedrive.toml`, without the co-simulated benches | 49 s wall, 5.2 CPU minutes |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, and the top `cuedrive.spice` |
+| rtl/ | `cuedrive_ctrl.sv` and its co-simulation wrapper |
+| benches/ | plain ngspice decks, one a bench |
+| meas/ | THD and settling measurements and the post scripts that the benches call |
+| design/ | gm/ID sweep, table builder and sizing script |
+| signoff/ | the locked limits, the project's configuration and the pending list |
+| tests/ | pytest suites; tests/cases/ holds inputs the project wrote itself |
+| doc/ | design review table and design notes |
