@@ -1,0 +1,152 @@
+Design review
+=============
+
+We reviewed the plan before any design work, by readings that worked concrete cases by hand and in
+small Python models. Nothing was simulated then. Rows DR1 to DR11 are the findings of that review,
+and rows C1 to C3 are three more cases that a second reading of the plan found. The table keeps
+each finding with its fix, if any, and the test or run that now covers it. Every figure below comes
+from the sign-off run of the schematic at all five corners (``signoff run signoff/cuedrive.toml``)
+and names its corner. A row marked as listed stands in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 17 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR1
+     - A core sized at typical and 100 pF by the low-power rule loses too much phase margin at
+       gain 1 with 125 pF at the fast corners, where Cc, R2 and Gmc all fall and the doublet and
+       cascode poles take more phase.
+     - high
+     - The sizing script raises GmL until its model, doublet and cascode poles included, gives
+       60 deg at the worst case. ``make sizing`` prints the predicted figures for every corner
+       and load.
+     - Rows pm_g1 and gm_g1 of the loop bench at every corner with 75 and 125 pF.
+     - Met. In the signoff run, schematic, the phase margin is lowest at ff_hot, 125 pF, with
+       54.4 deg, and 57.0 deg at ff_cold, 125 pF. The gain margin is lowest at ss_cold, 75 pF,
+       with 16.2 dB. The ff_hot margin is 0.6 deg under our own 55 deg budget.
+   * - DR2
+     - Making M9 a ratioed copy of the mirror forces a choice between a mirror too small for its
+       offset share and a long M9 whose low fT pulls the bandwidth under the row at ss_hot.
+     - high
+     - M10 and vbo alone set Iq, and the loop makes M9 carry the same. M9 is short (L 0.5 um)
+       and the mirror M3/M4 is W 16 / L 2 um.
+     - Rows offset_sigma (30 samples, fixed seeds), idd and ugf at ss_hot.
+     - Met for the rows. In the signoff run, schematic, the offset sigma is 1.95 mV and the
+       supply current 85.8 uA at tt, and the UGF 2.74 MHz at ss_hot, 100 pF. The breakdown run
+       that draws mismatch on one pair at a time is not built yet (listed in signoff/pending).
+   * - DR3
+     - The mirror's pole-zero doublet sits inside the loop, a few times above the crossover, and
+       costs phase that a two-pole analysis leaves out.
+     - medium
+     - The doublet is part of the sizing script's nodal model, which keeps it at five times the
+       UGF or more.
+     - Loop bench at tt, 125 pF, against the script's prediction for the same point.
+     - Met. The signoff run, schematic, gives 61.6 deg and 19.0 dB at tt, 125 pF.
+   * - DR4
+     - The ladder always loads the output, so with a plain PMOS mirror the DC loop gain at gain 8
+       leaves the gain error near the 0.1% row.
+     - high
+     - Cascoded PMOS mirror with long M3 and M4. The loop bench prints dc_loop_db, read at
+       0.1 Hz.
+     - Row function (transfer bench) at gain 8 at every corner, and dc_loop_db of the loop bench.
+     - Open. In the signoff run, schematic, dc_loop_db at gain 8 is 84.6 dB at tt, 100.1 dB at
+       ss_cold, 90.9 dB at ff_cold, 66.4 dB at ss_hot and 57.9 dB at ff_hot, so the hot corners
+       miss our 84 dB budget. The gain-8 error is at most 0.064% (ff_hot) at the four corners
+       that ran. At ff_cold the transfer bench found no operating point and gave no value.
+   * - DR5
+     - At a fixed bias current the thermal noise grows with temperature, so a core that meets
+       the dynamic range at 27 C comes close to the 80 dB row at 125 C.
+     - medium
+     - Noise budget set at 125 C and Gm1 of at least 45 uS. The sizing script prints the noise
+       share of each device group.
+     - Row dr_g1 at every corner.
+     - Met. The signoff run, schematic, gives 81.5 dB at ss_hot and 81.9 dB at ff_hot. The bench
+       prints only the total, so the per-device shares come from the sizing script's model alone.
+   * - DR6
+     - An overload swings V1 by volts. Cb carries this to M10's gate, the pseudo-resistor diodes
+       conduct and Cb loses charge, so Iq stays wrong for seconds when warm and hours when cold.
+     - high
+     - A PMOS diode each way clamps V1 to r1, a replica of its quiescent level. The
+       pseudo-resistors have three diodes each way.
+     - Overload bench at every corner, project row overload_recovery (at most 20 us).
+     - Met. In the signoff run, schematic, recovery is slowest at ss_hot with 2.32 us and
+       fastest at ff_cold with 1.55 us.
+   * - DR7
+     - Hold is counted from reset, not from the supply. A reset released while vdd still ramps
+       leaves Cb charged to the wrong level and ready high with Iq far off.
+     - high
+     - rst_n stays low until vdd reaches 3.0 V and vddd 1.08 V, from the chip's supervisor. The
+       macro has no supply monitor of its own, because it would duplicate the chip's.
+     - Start-up bench with a 20 us ramp, reset released at 3.0 V and a 50 MHz clock.
+     - Not built yet (listed in signoff/pending). No start-up bench is in the sign-off
+       configuration.
+   * - DR8
+     - No corner run made the level shifters flip, and at slow NMOS, 1.08 V and -40 C the latch
+       has far less overdrive than at typical.
+     - medium
+     - Shifters sized for three times the needed pull-down at slow NMOS, 1.08 V and -40 C. The
+       transfer bench steps every gain through sg13g2 buffer cells and the shifters.
+     - Row function at every corner. One crossing run at sf outside CI.
+     - Open. In the signoff run, schematic, the gain error is at most 0.064% (ff_hot) at tt,
+       ss_cold, ss_hot and ff_hot. At ff_cold the run gave no value. The sf crossing was not run,
+       and the crossing runs stand in signoff/pending. The shifter's comments give only a latch
+       current at sf from sizing, and the history records no crossing run.
+   * - DR9
+     - While hold ties M10's gate to vbo only M9 drives the load, and the gain-1 margin drops.
+       The part is in this state after every reset.
+     - low
+     - 300 kOhm of rhigh in series with the hold switch, so M10's gate follows Cb at the
+       crossover.
+     - Loop bench with hold = 1, gain 1, 125 pF at every corner, as the project's stretch row
+       pm_g1_hold, which gates nothing.
+     - Recorded. In the signoff run, schematic, the margin is lowest at ff_cold with 64.2 deg
+       and highest at ss_hot with 70.9 deg.
+   * - DR10
+     - Two gain pins of a legal change that arrive with a little skew can be sampled between
+       their edges. The logic then sees an illegal code for a cycle and raises err_o.
+     - low
+     - A synchronised code counts only once it has been stable for two cycles
+       (rtl/cuedrive_ctrl.sv).
+     - The Icarus self-check in tests/rtl/ changes two pins one clock apart, through 0011 and
+       through 0000, and once with 2 ns of skew. The project's row rtl_bench.
+     - Not built yet (listed in signoff/pending). tests/test_rtl.py runs the self-check, and it
+       passed, but no sign-off bench runs it yet.
+   * - DR11
+     - The CI estimate came close to its time limit on two cores, with the THD stretch run and
+       the co-simulations the longest.
+     - medium
+     - Each long bench is timed once before the CI budget is set.
+     - Wall time of the whole sign-off run.
+     - Recorded. The whole sign-off run took 49 s of wall time and 4 min 36 s of CPU on 8 cores.
+       It held every bench then configured, but no co-simulation, model, RTL or flow bench.
+   * - C1
+     - vdd moves within 3.0 to 3.6 V after hold has ended. V1 follows the supply but Cb keeps
+       the old level, so M9 and M10 are over- or under-driven for seconds.
+     - high
+     - None in the design yet. The fix would be to assert hold again after a supply change.
+     - A bench that steps or slowly ramps vdd after hold.
+     - Not built yet (listed in signoff/pending).
+   * - C2
+     - An overload during hold, such as inp held at 0 V through power-up, or one that lasts
+       seconds, leaves Cb charged against a clamped V1, so M10 starts far from its quiescent
+       current.
+     - high
+     - The clamp limits V1 to about a threshold voltage from its quiescent level, and a 20 us
+       overload recovers within its row (DR6).
+     - Overload bench for the 20 us case only. Neither the power-up case nor a long overload is
+       benched.
+     - Open (listed in signoff/pending).
+   * - C3
+     - A start-up figure taken against the end of the record passes even when the output has
+       settled to a wrong quiescent current.
+     - medium
+     - Measure ready_us against a reference operating point within a band, and fail when the
+       band is never entered or is left after hold.
+     - Start-up bench, row startup.
+     - Open. Row startup is listed in signoff/pending, with no start-up bench configured.
