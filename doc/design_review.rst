@@ -46,8 +46,11 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - medium
      - The doublet is part of the sizing script's nodal model, which keeps it at five times the
        UGF or more.
-     - Loop bench at tt, 125 pF, against the script's prediction for the same point.
-     - Met. The signoff run, schematic, gives 61.6 deg and 19.0 dB at tt, 125 pF.
+     - Loop bench at tt, 125 pF, and the script's prediction beside the bench at tt, 100 pF in
+       the README.
+     - Open. The rows are met, and the signoff run, schematic, gives 61.6 deg and 19.0 dB at tt,
+       125 pF and 67.3 deg at tt, 100 pF. The script predicts more phase margin at 100 pF than
+       the bench shows, so its model still leaves out some phase.
    * - DR4
      - The ladder always loads the output, so with a plain PMOS mirror the DC loop gain at gain 8
        leaves the gain error near the 0.1% row.
@@ -123,8 +126,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - medium
      - Each long bench is timed once before the CI budget is set.
      - Wall time of the whole sign-off run.
-     - Recorded. The whole sign-off run took 49 s of wall time and 4 min 36 s of CPU on 8 cores.
-       It held every bench then configured, but no co-simulation, model, RTL or flow bench.
+     - Recorded in the README. The whole sign-off run took 49 s of wall time on 8 cores. It held
+       every bench then configured, but no co-simulation, model, RTL or flow bench.
    * - C1
      - vdd moves within 3.0 to 3.6 V after hold has ended. V1 follows the supply but Cb keeps
        the old level, so M9 and M10 are over- or under-driven for seconds.

@@ -73,14 +73,16 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
 
 ## Open items
 
-Every row that is not met yet, and every part of the plan not built or not run yet, stands in
-signoff/pending with its reason. The sign-off run prints that list after its verdict. The
-sign-off run of the schematic also shows two gaps, which the review table carries under DR4 and
-DR8.
+signoff/pending lists the rows and the parts of the plan that are not built or not run yet,
+each with its reason, and the sign-off run prints it after its verdict. The sign-off run of the
+schematic also shows three gaps, which the review table carries under DR3, DR4 and DR8.
 
 - At ff_cold the transfer bench found no operating point, so row function has no value there.
 - The DC loop gain at gain 8 misses our 84 dB budget at the hot corners (signoff run, schematic,
   66.4 dB at ss_hot and 57.9 dB at ff_hot). The gain-8 error there stays within the row, at
   0.049% at ss_hot and 0.064% at ff_hot.
+- The sizing script predicts more phase margin at tt, gain 1, 100 pF than the loop bench gives
+  (signoff run, schematic, tt, 67.3 deg). The README sets the two side by side. The model still
+  leaves out some phase, and we have not yet found where.
 
 The review cases and the run that covers each are in design_review.rst.
