@@ -7,7 +7,7 @@ XMB1 vbp ibias vss vss sg13_hv_nmos w=4u l=1u
 XMB2 vbpc ibias vss vss sg13_hv_nmos w=2u l=1u            ; 2.5 uA
 
 * PMOS SOURCES
-XMB3 vbp vbp vdd vdd sg13_hv_pmos w=5u l=2u               ; vbp diode, the tail is 4 of these
+XMB3 vbp vbp vdd vdd sg13_hv_pmos w=5u l=2u               ; vbp diode, the tail copies it 1:1
 XMB4 vbnc vbp vdd vdd sg13_hv_pmos w=5u l=2u
 XMB5 vbo vbp vdd vdd sg13_hv_pmos w=5u l=2u
 

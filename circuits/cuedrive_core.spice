@@ -8,7 +8,7 @@ XM2 f2 inp tail tail sg13_hv_pmos w=40u l=1u ng=8
 
 * DEGENERATED SINKS AND CURRENT BUFFER
 XM7 f1 vbn s7 vss sg13_hv_nmos w=48u l=1u ng=8            ; 7.5 uA near weak inversion for Gmc
-XM8 f2 vbn s8 vss sg13_hv_nmos w=48u l=1u ng=8            ; current buffer, Gmc near 3 Gm1
+XM8 f2 vbn s8 vss sg13_hv_nmos w=48u l=1u ng=8            ; current buffer, Gmc about 3.4 Gm1 at tt
 XR1 s7 vss vss rppd w=1u l=76u                            ; 20 kOhm, 0.15 V drop
 XR2 s8 vss vss rppd w=1u l=76u
 XCC1 out s8 cap_cmim w=40u l=40u                          ; Cc 2.4 pF, Ceq = 0.75 Cc
