@@ -46,7 +46,7 @@ TOPOLOGY = [
     ("M9", "pmos", "out", "v1", "gnd", "gnd"),
     ("M10", "nmos", "out", "g10", "gnd", "gnd"),
 ]
-NODES = ["g1", "t", "fa", "fb", "s7", "s8", "m", "d3", "d4", "v1", "g10", "out", "ret"]
+NODES = ["g1", "t", "fa", "fb", "s7", "s8", "m", "d3", "d4", "v1", "g10", "out", "far", "sampled", "ret"]
 NOISE_GROUPS = {
     "pair": ["M1", "M2"], "sinks": ["M7", "M8"], "R1/R2": ["R1", "R2"], "mirror": ["M3", "M4"],
     "cascodes": ["M3C", "M4C", "M5", "M6"], "tail": ["M0"], "output": ["M9", "M10"], "TG": ["TG"],
@@ -101,6 +101,10 @@ class Design:
     source: str
     notes: list = field(default_factory=list)
     pair_bulk_at_source: bool = True
+    v1_cap_parts: list = field(default_factory=list)   # (name, w um, l um) from V1 to a supply
+    clamps: list = field(default_factory=list)         # Mos, diodes off at rest with one end on V1
+    unmodelled: list = field(default_factory=list)
+    estimates: bool = True     # wire and bottom-plate estimates of [parasitics] and [passives]
 
 
 # CONFIGURATION
@@ -123,6 +127,8 @@ def load_config(path):
         "parasitics": ["clamp_f", "wire_v1_f", "wire_fold_f", "wire_mirror_f", "wire_out_f",
                        "tg_ron_ohm", "tg_cap_f", "ladder_unit_ohm"],
         "noise": ["f_low_hz", "f_high_hz", "signal_vpp"],
+        "load": ["pad_f", "trace_ohm", "switch_ohm", "sample_f"],
+        "operating_point": ["tail_a", "sink_a", "output_a"],
     }
     for section, keys in needed.items():
         if section not in config:
@@ -139,19 +145,25 @@ def load_config(path):
     worst = config["target"]["worst_corners"]
     if not isinstance(worst, list) or not worst or any(name not in CORNERS for name in worst):
         raise SizingError(f"configuration {path}: worst_corners must list known corners")
-    if config["currents"]["sink_a"] <= config["currents"]["tail_a"] / 2:
-        raise SizingError(f"configuration {path}: each sink must carry more than half the tail")
+    for section in ("currents", "operating_point"):
+        if config[section]["sink_a"] <= config[section]["tail_a"] / 2:
+            raise SizingError(f"configuration {path}: each sink in [{section}] must carry more than "
+                              "half the tail")
+    load = config["load"]
+    if min(LOADS) <= load["pad_f"] + load["sample_f"]:
+        raise SizingError(f"configuration {path}: the load's pad and sampling capacitors exceed "
+                          f"the smallest load {min(LOADS) * 1e12:.0f} pF")
     return config
 
 
-def branch_current(config):
-    return config["currents"]["sink_a"] - config["currents"]["tail_a"] / 2
+def branch_current(currents):
+    return currents["sink_a"] - currents["tail_a"] / 2
 
 
-def currents_of(config, iq):
-    tail = config["currents"]["tail_a"]
-    branch = branch_current(config)
-    sink = config["currents"]["sink_a"]
+def currents_of(currents, iq):
+    tail = currents["tail_a"]
+    branch = branch_current(currents)
+    sink = currents["sink_a"]
     return {"M0": tail, "M1": tail / 2, "M2": tail / 2, "M7": sink, "M8": sink,
             "M5": branch, "M6": branch, "M3": branch, "M4": branch, "M3C": branch,
             "M4C": branch, "M9": iq, "M10": iq}
@@ -228,12 +240,46 @@ class Corner:
     values: dict
 
 
+def clamp_capacitance(tables, mos, corner):
+    """Capacitance of a diode that is off at rest between V1 and a node held near V1's level.
+
+    Gate and drain are tied and the bulk sits on the source, so V1 sees the whole gate but for
+    the gate-drain overlap and one drain junction at zero bias. The tables hold the source
+    junction at zero bias, and we use it for the drain of the same geometry.
+    """
+    try:
+        gmid = tables.max_gmid(mos.kind, corner, mos.length)
+        point = tables.at_gmid(mos.kind, corner, mos.length, gmid)
+    except TableLookupError as error:
+        raise SizingError(f"{mos.name}: {error}") from None
+    return (point["cgg_w"] - point["cgd_w"] + point["csb_w"]) * mos.width
+
+
+def v1_loads(tables, design, config, corner):
+    """Capacitance from V1 to AC ground besides M9, M4C, M6 and Cb, by part."""
+    spec = CORNERS[corner]
+    if design.estimates:
+        parasitics = config["parasitics"]
+        return {"clamp estimate": parasitics["clamp_f"], "wire estimate": parasitics["wire_v1_f"]}
+    loads = {}
+    for name, w, l in design.v1_cap_parts:
+        loads[name] = cmim_capacitance(w, l, spec["passives"], spec["temp"])
+    for mos in design.clamps:
+        loads[mos.name] = clamp_capacitance(tables, mos, corner)
+    return loads
+
+
 def build_corner(tables, design, config, corner, cload, gain):
     spec = CORNERS[corner]
     temp = spec["temp"]
     passives = config["passives"]
     parasitics = config["parasitics"]
+    load = config["load"]
     points = {name: device_point(tables, mos, corner) for name, mos in design.devices.items()}
+    v1_extra = sum(v1_loads(tables, design, config, corner).values())
+    bottom = passives["cmim_bottom_fraction"] if design.estimates else 0.0
+    fold_wire = parasitics["wire_fold_f"] if design.estimates else 0.0
+    mirror_wire = parasitics["wire_mirror_f"] if design.estimates else 0.0
     w_r, l_r, b_r = design.r_geometry
     resistance = rppd_resistance(w_r, l_r, b_r, RPPD_SHEET[spec["passives"]], temp)
     cc = sum(cmim_capacitance(w, l, spec["passives"], temp) for w, l in design.cc_parts)
@@ -251,16 +297,23 @@ def build_corner(tables, design, config, corner, cload, gain):
     circuit.noise.append(("R1", "s7", "gnd", 4 * BOLTZMANN * (temp + 273.15) / resistance, 0.0))
     circuit.noise.append(("R2", "s8", "gnd", 4 * BOLTZMANN * (temp + 273.15) / resistance, 0.0))
     circuit.capacitor("out", "s8", cc)
-    circuit.capacitor("s8", "gnd", cc * passives["cmim_bottom_fraction"])
+    circuit.capacitor("s8", "gnd", cc * bottom)
     circuit.capacitor("v1", "g10", cb)
-    circuit.capacitor("g10", "gnd", cb * passives["cmim_bottom_fraction"])
+    circuit.capacitor("g10", "gnd", cb * bottom)
     circuit.conductance("g10", "gnd", 1 / passives["pseudo_resistance_ohm"])
-    circuit.capacitor("v1", "gnd", parasitics["clamp_f"] + parasitics["wire_v1_f"])
-    circuit.capacitor("fa", "gnd", parasitics["wire_fold_f"])
-    circuit.capacitor("fb", "gnd", parasitics["wire_fold_f"])
-    circuit.capacitor("m", "gnd", parasitics["wire_mirror_f"])
-    circuit.capacitor("out", "gnd", cload + parasitics["wire_out_f"])
+    circuit.capacitor("v1", "gnd", v1_extra)
+    circuit.capacitor("fa", "gnd", fold_wire)
+    circuit.capacitor("fb", "gnd", fold_wire)
+    circuit.capacitor("m", "gnd", mirror_wire)
     circuit.conductance("out", "gnd", 1 / (8 * ladder_unit))
+
+    # load: pad and near half at out, far half behind the trace, sampling capacitor behind its switch
+    spread = (cload - load["pad_f"] - load["sample_f"]) / 2
+    circuit.capacitor("out", "gnd", load["pad_f"] + spread + parasitics["wire_out_f"])
+    circuit.conductance("out", "far", 1 / load["trace_ohm"])
+    circuit.capacitor("far", "gnd", spread)
+    circuit.conductance("far", "sampled", 1 / load["switch_ohm"])
+    circuit.capacitor("sampled", "gnd", load["sample_f"])
 
     # feedback: the selected tap's Thevenin source through the TG into M1's gate capacitance
     beta = 1.0 / gain
@@ -273,7 +326,7 @@ def build_corner(tables, design, config, corner, cload, gain):
     circuit.capacitor("ret", "gnd", c_in)
     circuit.conductance("g1", "gnd", 1.0)
 
-    values = summarize(design, points, resistance, cc, cb, cload, config)
+    values = summarize(design, points, resistance, cc, cb, cload, config, v1_extra, bottom)
     values["ladder_pole"] = 1 / (TWO_PI * series * c_in)
     values["beta"] = beta
     values["tg_series"] = series
@@ -284,22 +337,22 @@ def gm_of(points, devices, name):
     return points[name]["gm_id"] * devices[name].current
 
 
-def summarize(design, points, resistance, cc, cb, cload, config):
+def summarize(design, points, resistance, cc, cb, cload, config, v1_extra, bottom):
     devices = design.devices
     parasitics = config["parasitics"]
     width = {name: mos.width for name, mos in devices.items()}
     gm1 = gm_of(points, devices, "M1")
     gm8 = gm_of(points, devices, "M8")
     gmc = gm8 * (1 + points["M8"]["gmb_gm"])
-    c_g10 = points["M10"]["cgg_w"] * width["M10"] + cb * config["passives"]["cmim_bottom_fraction"]
+    c_g10 = points["M10"]["cgg_w"] * width["M10"] + cb * bottom
     divider = cb / (cb + c_g10)
     gml = gm_of(points, devices, "M9") + gm_of(points, devices, "M10") * divider
     cp1 = (points["M9"]["cgg_w"] * width["M9"] + cb * c_g10 / (cb + c_g10)
            + points["M4C"]["cdd_w"] * width["M4C"] + points["M6"]["cdd_w"] * width["M6"]
-           + parasitics["clamp_f"] + parasitics["wire_v1_f"])
+           + v1_extra)
     c_mirror = ((points["M3"]["cgg_w"] * width["M3"] + points["M4"]["cgg_w"] * width["M4"])
                 + points["M3C"]["cdd_w"] * width["M3C"] + points["M5"]["cdd_w"] * width["M5"]
-                + parasitics["wire_mirror_f"])
+                + (parasitics["wire_mirror_f"] if design.estimates else 0.0))
     gm3 = gm_of(points, devices, "M3")
     c_out = (cload + parasitics["wire_out_f"] + points["M9"]["cdd_w"] * width["M9"]
              + points["M10"]["cdd_w"] * width["M10"])
@@ -450,7 +503,7 @@ def size_design(tables, config):
     passives = config["passives"]
     tail = config["currents"]["tail_a"]
     sink = config["currents"]["sink_a"]
-    branch = branch_current(config)
+    branch = branch_current(config["currents"])
     omega = TWO_PI * target["gbw_hz"]
     cload = target["cload_f"]
     notes = []
@@ -610,20 +663,44 @@ def instance_role(name, roles):
     return None
 
 
+def mos_size(params, where):
+    for key in ("w", "l"):
+        if key not in params:
+            raise SizingError(f"{where}: no {key}=")
+    width = parse_value(params["w"], where) * parse_value(params.get("m", "1"), where)
+    return width, parse_value(params["l"], where) * 1e6
+
+
+def cmim_size(params, where):
+    for key in ("w", "l"):
+        if key not in params:
+            raise SizingError(f"{where}: no {key}=")
+    if "m" in params:
+        raise SizingError(f"{where}: repeat the capacitor instead of m=")
+    return parse_value(params["w"], where) * 1e6, parse_value(params["l"], where) * 1e6
+
+
 def read_netlist(path, config):
+    instances = []
+    for number, line in netlist_lines(path):
+        if line.startswith("."):
+            continue
+        if line[0].upper() != "X":
+            raise SizingError(f"{path}:{number}: '{line.split()[0]}' is not a kit subcircuit "
+                              "instance, and the reader takes no other element")
+        name, pins, model, params = parse_instance(line, path, number)
+        instances.append((f"{path}:{number} {name}", name.upper(), [pin.lower() for pin in pins],
+                          model, params))
+
+    # ROLES OF EQ. 1
     mos = {}
     lengths = {}
     nodes = {}
     resistors = {}
     caps = {"XCC": [], "XCB": []}
-    for number, line in netlist_lines(path):
-        if line.startswith("."):
-            continue
-        if line[0].upper() != "X":
-            continue
-        name, pins, model, params = parse_instance(line, path, number)
-        where = f"{path}:{number} {name}"
-        role = instance_role(name, MOS_ROLES)
+    others = []
+    for where, upper, pins, model, params in instances:
+        role = instance_role(upper, MOS_ROLES)
         if role is not None:
             if model not in KIT_MOS:
                 raise SizingError(f"{where}: expected an sg13_hv MOS, found {model}")
@@ -631,19 +708,13 @@ def read_netlist(path, config):
                 raise SizingError(f"{where}: {role} must be {MOS_ROLES[role]}, found {model}")
             if len(pins) != 4:
                 raise SizingError(f"{where}: expected four pins, found {len(pins)}")
-            for key in ("w", "l"):
-                if key not in params:
-                    raise SizingError(f"{where}: no {key}=")
-            width = parse_value(params["w"], where) * parse_value(params.get("m", "1"), where)
-            length = parse_value(params["l"], where) * 1e6
+            width, length = mos_size(params, where)
             if role in lengths and abs(lengths[role] - length) > 1e-9:
                 raise SizingError(f"{where}: copies of {role} differ in length")
             lengths[role] = length
             mos[role] = mos.get(role, 0.0) + width
-            nodes.setdefault(role, [p.lower() for p in pins])
-            continue
-        upper = name.upper()
-        if upper in ("XR1", "XR2"):
+            nodes.setdefault(role, pins)
+        elif upper in ("XR1", "XR2"):
             if model != "rppd":
                 raise SizingError(f"{where}: expected rppd, found {model}")
             for key in ("w", "l"):
@@ -652,18 +723,12 @@ def read_netlist(path, config):
             resistors[upper] = (parse_value(params["w"], where) * 1e6,
                                 parse_value(params["l"], where) * 1e6,
                                 parse_value(params.get("b", "0"), where))
-            continue
-        for prefix in ("XCC", "XCB"):
-            if upper.startswith(prefix):
-                if model != "cap_cmim":
-                    raise SizingError(f"{where}: expected cap_cmim, found {model}")
-                for key in ("w", "l"):
-                    if key not in params:
-                        raise SizingError(f"{where}: no {key}=")
-                if "m" in params:
-                    raise SizingError(f"{where}: repeat the capacitor instead of m=")
-                caps[prefix].append((parse_value(params["w"], where) * 1e6,
-                                     parse_value(params["l"], where) * 1e6))
+        elif upper.startswith(("XCC", "XCB")):
+            if model != "cap_cmim":
+                raise SizingError(f"{where}: expected cap_cmim, found {model}")
+            caps[upper[:3]].append(cmim_size(params, where))
+        else:
+            others.append((where, upper, pins, model, params))
     missing = [role for role in MOS_ROLES if role not in mos]
     missing += [name for name in ("XR1", "XR2") if name not in resistors]
     missing += [f"{prefix}*" for prefix, parts in caps.items() if not parts]
@@ -675,13 +740,43 @@ def read_netlist(path, config):
         raise SizingError(f"netlist {path}: XM1's gate must be inn and XM2's inp")
     pair_bulk_at_source = nodes["XM1"][3] == nodes["XM1"][2]
 
-    currents = currents_of(config, config["currents"]["output_a"])
+    # OTHER DEVICES AT V1
+    v1 = nodes["XM9"][1]
+    supplies = {nodes["XM9"][2], nodes["XM10"][2]}
+    v1_cap_parts = []
+    clamps = []
+    unmodelled = []
+    for where, upper, pins, model, params in others:
+        on_v1 = v1 in pins
+        if model == "cap_cmim" and on_v1:
+            if len(pins) != 2:
+                raise SizingError(f"{where}: expected two pins, found {len(pins)}")
+            other = pins[1] if pins[0] == v1 else pins[0]
+            if other not in supplies:
+                raise SizingError(f"{where}: a capacitor from {v1} to {other} is not modelled, "
+                                  f"only to {' or '.join(sorted(supplies))}")
+            v1_cap_parts.append((upper, *cmim_size(params, where)))
+        elif model in KIT_MOS and on_v1:
+            if len(pins) != 4:
+                raise SizingError(f"{where}: expected four pins, found {len(pins)}")
+            drain, gate, source, bulk = pins
+            if gate != drain or bulk != source or v1 not in (drain, source):
+                raise SizingError(f"{where}: a device on {v1} is modelled only as a diode that is "
+                                  "off at rest, gate on drain and bulk on source")
+            width, length = mos_size(params, where)
+            clamps.append(Mos(upper, KIT_MOS[model], width, length, 0.0))
+        elif on_v1:
+            raise SizingError(f"{where}: {model} on {v1} is not modelled")
+        else:
+            unmodelled.append(upper)
+
+    currents = currents_of(config["operating_point"], config["operating_point"]["output_a"])
     devices = {}
     for role, width in mos.items():
         name = role[1:]
         devices[name] = Mos(name, MOS_ROLES[role], width, lengths[role], currents[name])
     return Design(devices, resistors["XR1"], caps["XCC"], caps["XCB"], f"netlist {path}", [],
-                  pair_bulk_at_source)
+                  pair_bulk_at_source, v1_cap_parts, clamps, unmodelled, estimates=False)
 
 
 # REPORT
@@ -697,6 +792,18 @@ def report(tables, design, config, start):
         "loop gain swept numerically")
     add("devices: gm/ID tables from ngspice at |VDS| 0.6 V and VSB 0, so body bias and drain voltage "
         "are not modelled; noise uses the PSP thermal (sid) and flicker (sfl, taken as 1/f) densities")
+    load = config["load"]
+    add(f"load: pad {load['pad_f'] * 1e12:g} pF and half the rest at out, the other half behind "
+        f"{load['trace_ohm']:g} Ohm, {load['sample_f'] * 1e12:g} pF behind {load['switch_ohm']:g} Ohm")
+    if design.estimates:
+        add("parasitics: estimated wire loads and cap_cmim bottom plates of design/sizing.toml")
+    else:
+        currents = config["operating_point"]
+        add("parasitics: the netlist's own devices only, with no wire or bottom-plate estimate "
+            "(the kit's cap_cmim has no bottom plate)")
+        add(f"currents: [operating_point] of design/sizing.toml at every corner, tail "
+            f"{currents['tail_a'] * 1e6:.2f} uA, each sink {currents['sink_a'] * 1e6:.2f} uA, "
+            f"output {currents['output_a'] * 1e6:.2f} uA")
     add("")
     if start:
         add("SIZING STEPS (tt)")
@@ -730,6 +837,17 @@ def report(tables, design, config, start):
         f"{cc * 1e12:.3f} pF typical")
     add(f"  Cb      cap_cmim {' + '.join(f'w {w:.2f} l {l:.2f}' for w, l in design.cb_parts)} um: "
         f"{cb * 1e12:.3f} pF typical")
+    if not design.estimates:
+        loads = v1_loads(tables, design, config, "tt")
+        for name, w, l in design.v1_cap_parts:
+            add(f"  {name:<8}cap_cmim w {w:.2f} l {l:.2f} um from V1 to a supply: "
+                f"{loads[name] * 1e15:.1f} fF typical, in Cp1")
+        for mos in design.clamps:
+            add(f"  {mos.name:<8}sg13_hv_{mos.kind} diode W {mos.width * 1e6:.2f} um L {mos.length:.2f} um "
+                f"on V1, off at rest: {loads[mos.name] * 1e15:.1f} fF at tt, in Cp1, far end taken as "
+                "AC ground")
+        if design.unmodelled:
+            add(f"  not modelled: {', '.join(design.unmodelled)}")
     add("")
 
     offset = offset_sigma(tables, design)
@@ -797,6 +915,18 @@ def report(tables, design, config, start):
             f"{result['spot_100k'] * 1e9:13.1f}{result['dr_db']:7.1f}  {shares}")
     add("  flicker from the PSP sfl density of each device, integrated as 1/f")
     add("")
+
+    if not design.estimates:
+        add("LIMITATIONS OF THE NETLIST MODE")
+        add("  currents do not follow the corner, since the bias mirrors' ratio error comes from the "
+            "operating point at tt")
+        add("  body bias is not modelled: M5 and M6 sit about 0.9 V above their bulk and M3C and M4C "
+            "about 0.65 V, which shifts their gm and capacitances by a few percent")
+        add("  drain voltage is not modelled: a cascode pushed near triode has more gds and gate-drain "
+            "capacitance than the tables give, and the DC gain here is then too high")
+        add("  the devices listed as not modelled load M10's gate, the clamp's replica node and the "
+            "bias lines by a few fF, against Cb and M10's gate capacitance")
+        add("")
 
     add("WORST CASE")
     met = True

@@ -61,6 +61,35 @@ def test_netlist_reader_sums_copies_and_capacitors():
     assert design.pair_bulk_at_source
 
 
+def with_lines(tmp_path, *extra):
+    text = EXAMPLE.read_text().replace(".ends", "\n".join(extra) + "\n.ends")
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+def test_netlist_reader_places_devices_on_v1(tmp_path):
+    netlist = with_lines(tmp_path, "XCP1 vdd v1 cap_cmim w=13u l=13u",
+                         "XMCU r1 r1 v1 v1 sg13_hv_pmos w=10u l=0.5u ng=2",
+                         "XMCL v1 v1 r1 r1 sg13_hv_pmos w=10u l=0.5u ng=2",
+                         "XMCN r1 vbo vss vss sg13_hv_nmos w=4u l=0.5u")
+    design = size_core.read_netlist(netlist, size_core.load_config(CONFIG))
+    assert design.v1_cap_parts == [("XCP1", pytest.approx(13.0), pytest.approx(13.0))]
+    assert [mos.name for mos in design.clamps] == ["XMCU", "XMCL"]
+    assert design.unmodelled == ["XMCN"]
+    assert not design.estimates
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XMX v1 vbo vss vss sg13_hv_nmos w=4u l=0.5u", "diode"),
+    ("XCX v1 out cap_cmim w=10u l=10u", "not modelled"),
+    ("C1 v1 vss 100f", "kit subcircuit"),
+])
+def test_netlist_reader_rejects_what_it_cannot_model(tmp_path, line, message):
+    with pytest.raises(size_core.SizingError, match=message):
+        size_core.read_netlist(with_lines(tmp_path, line), size_core.load_config(CONFIG))
+
+
 def synthetic_tables():
     gm_id = np.array([5.0, 10.0, 15.0, 20.0])
     lengths = np.array([1.0, 4.0])
