@@ -12,7 +12,7 @@ XMB4 vbnc vbp vdd vdd sg13_hv_pmos w=5u l=2u
 XMB5 vbo vbp vdd vdd sg13_hv_pmos w=5u l=2u
 
 * PMOS CASCODE BIAS
-XMB6 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=6u             ; vbpc sits a Vdsat below the mirror gate
+XMB6 vbpc vbpc vdd vdd sg13_hv_pmos w=3u l=6u             ; leaves M4 and M4C each about 0.3 V of drain voltage
 
 * SINK AND CASCODE BIAS
 XMB7 vbnc vbnc vbn vss sg13_hv_nmos w=2u l=1u             ; denser than M5 and M6 for drain margin
