@@ -26,18 +26,19 @@ Every figure below is from the transistor-level schematic, simulated by `signoff
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 61.6 deg (125 pF) | 54.4 deg, ff_hot 125 pF |
-| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 17.2 dB (75 pF) | 16.2 dB, ss_cold 75 pF |
-| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 3.92 MHz | 2.74 MHz, ss_hot |
-| Phase margin, gains 2, 4, 8 | at least 50 deg | 70.1 deg (gain 2, 125 pF) | 65.6 deg, ff_cold |
-| Gain margin, gains 2, 4, 8 | at least 10 dB | 17.3 dB (gain 2, 75 pF) | 16.3 dB, ss_cold |
-| THD, 5 kHz, 2 Vpp, gain 4, 100 pF | at most -70 dBc | -106.8 dBc | -91.2 dBc, ff_hot |
-| THD, 1 kHz, 1 Vpp, gain 1 (stretch) | at most -80 dBc | -125.6 dBc | -109.5 dBc, ff_hot |
-| Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.1 dB | 81.5 dB, ss_hot |
-| Settling to 0.1 %, 0.8 to 1.8 V step | at most 2 us | 0.49 us | 0.54 us, ss_hot |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.95 mV | (tt only) |
-| Supply current, 3.3 V, 27 C | at most 120 uA | 85.8 uA | (tt only) |
-| Overload recovery, gain 8, project row | at most 20 us | 1.93 us | 2.32 us, ss_hot |
+| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 62.6 deg (125 pF) | 57.4 deg, ff_cold 125 pF |
+| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.8 dB (75 pF) | 16.1 dB, ff_cold 75 pF |
+| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 3.95 MHz | 2.79 MHz, ss_hot |
+| Phase margin, gains 2, 4, 8 | at least 50 deg | 70.8 deg (gain 2, 125 pF) | 65.8 deg, ff_cold |
+| Gain margin, gains 2, 4, 8 | at least 10 dB | 17.1 dB (gain 2, 75 pF) | 16.3 dB, ff_cold |
+| THD, 5 kHz, 2 Vpp, gain 4, 100 pF | at most -70 dBc | -111.6 dBc | -93.0 dBc, ff_hot |
+| THD, 1 kHz, 1 Vpp, gain 1 (stretch) | at most -80 dBc | -137.6 dBc | -111.2 dBc, ff_hot |
+| Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.1 dB | 81.6 dB, ss_hot |
+| Settling to 0.1 %, 0.8 to 1.8 V step | at most 2 us | 0.46 us | 0.56 us, ss_hot |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.94 mV | (tt only) |
+| Supply current, 3.3 V, 27 C | at most 120 uA | 85.9 uA | (tt only) |
+| Overload recovery, gain 8, project row | at most 20 us | 1.92 us | 2.32 us, ss_hot |
+| THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot |
 
 The rows that are not met yet, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason. The gain-error row of the transfer bench, the co-simulated sequence and start-up rows, the Verilog-A model, the logic's bench and flow, and the drawn core are among them.
 
@@ -47,13 +48,13 @@ The rows that are not met yet, and every part of the driver that is not built ye
 
 | Quantity | Script (model) | Loop bench (schematic) |
 |---|---|---|
-| Complex pole pair | 14.5 MHz, damping 0.51 | not extracted |
-| LHP zero | 16.6 MHz | not extracted |
-| Unity-gain frequency | 3.98 MHz | 3.92 MHz |
-| Phase margin | 81.6 deg | 67.3 deg |
-| Gain margin | 13.7 dB | 18.2 dB |
+| Complex pole pair | 11.2 MHz, damping 0.81 | not extracted |
+| LHP zero | 17.9 MHz | not extracted |
+| Unity-gain frequency | 3.94 MHz | 3.95 MHz |
+| Phase margin | 65.9 deg | 68.2 deg |
+| Gain margin | 19.1 dB | 17.8 dB |
 
-The loop bench measures the loop gain by Tian's double injection and does not fit poles or zeros to it. The phase-margin gap is tracked in `doc/design_notes.md`.
+The loop bench measures the loop gain by Tian's double injection and does not fit poles or zeros to it, so the simulated pole pair and zero are not given. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
 
 ## Set-up
 
@@ -81,7 +82,7 @@ Timed once on this 8-core machine:
 |---|---|
 | thd at gain 4, 5 kHz, tt (ngspice alone) | 10.8 s |
 | thd at gain 1, 1 kHz, tt (ngspice alone) | 11.9 s |
-| Whole `signoff run signoff/cuedrive.toml`, without the co-simulated benches | 49 s wall, 5.2 CPU minutes |
+| Whole `signoff run signoff/cuedrive.toml`, without the co-simulated benches | 54 s wall, 5.9 CPU minutes |
 
 ## Layout of the project
 
