@@ -19,18 +19,17 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
 
 | Figure | Condition | Value |
 |---|---|---|
-| Supply current | 3.3 V, 27 C | 85.8 uA |
-| Unity-gain frequency | gain 1, 100 pF | 3.92 MHz |
-| Phase margin | gain 1, 75 pF and 125 pF | 74.2 deg, 61.6 deg |
-| Gain margin | gain 1, 75 pF and 125 pF | 17.2 dB, 19.0 dB |
-| Phase margin with hold high | gain 1, 125 pF | 68.1 deg |
-| DC loop gain | gain 8, at 0.1 Hz | 84.6 dB |
-| THD | 5 kHz, 2 Vpp, gain 4, 100 pF | -106.8 dBc |
-| Dynamic range | gain 1, 10 Hz to 100 kHz | 84.1 dB (22.2 uV rms out) |
-| Settling to 0.1% | 1 V step, gain 1, 100 pF | 0.49 us |
-| Offset sigma | 30 samples | 1.95 mV |
-| Worst gain error | gains 1 to 8, transfer bench | 0.0067% (gain 8) |
-| Overload recovery | gain 8, 20 us each way | 1.93 us |
+| Supply current | 3.3 V, 27 C | 85.9 uA |
+| Unity-gain frequency | gain 1, 100 pF | 3.95 MHz |
+| Phase margin | gain 1, 75 pF and 125 pF | 75.0 deg, 62.6 deg |
+| Gain margin | gain 1, 75 pF and 125 pF | 16.8 dB, 18.7 dB |
+| Phase margin with hold high | gain 1, 125 pF | 68.8 deg |
+| DC loop gain | gain 8, at 0.1 Hz | 98.6 dB |
+| THD | 5 kHz, 2 Vpp, gain 4, 100 pF | -111.6 dBc |
+| Dynamic range | gain 1, 10 Hz to 100 kHz | 84.1 dB (22.1 uV rms out) |
+| Settling to 0.1% | 1 V step, gain 1, 100 pF | 0.46 us |
+| Offset sigma | 30 samples | 1.94 mV |
+| Overload recovery | gain 8, 20 us each way | 1.92 us |
 
 ## Design failures
 
@@ -63,6 +62,15 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
   benches tie the diode midpoints with 1e9 H, because 1e15 H stalled the time step at ff_hot. A
   smaller gmin (1e-15) made even the hold-high operating point fail at -40 C, so the default
   gmin stays.
+- **Mirror cascodes in triode.** With vbpc from a 1 um wide diode, M4C had 0.13 V of drain
+  voltage at tt and a gds of 16 uS, and the DC loop gain at gain 8 was 84.6 dB at tt and 57.9 dB
+  at ff_hot. A 3 um wide vbpc diode leaves M4 and M4C about 0.3 V each and raises those figures
+  to 98.6 dB and 62.7 dB (signoff run, schematic).
+- **Sizing model against the bench.** The script's netlist mode first predicted 81.6 deg of
+  phase margin at tt, 100 pF, where the loop bench gave 67 deg. It ignored the 0.25 pF on V1,
+  assumed the nominal bias currents, which run 13% higher, and lumped the load into one
+  capacitor. It now reads V1's capacitors and clamp diodes, takes the tt operating point's
+  currents from sizing.toml and models the load network, and predicts 65.9 deg against 68.2 deg.
 - **Sizing model.** With M3 and M4 at L 4 um the mirror doublet sat at 7 MHz. With Gmc = 3 Gm1
   the complex pair rose above the LHP zero once GmL was raised for margin, and the model gave
   8.6 dB of gain margin at ss_cold, 75 pF. The script now uses Gmc = 4 Gm1. In the model, ff_cold
@@ -75,14 +83,13 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
 
 signoff/pending lists the rows and the parts of the plan that are not built or not run yet,
 each with its reason, and the sign-off run prints it after its verdict. The sign-off run of the
-schematic also shows three gaps, which the review table carries under DR3, DR4 and DR8.
+schematic also shows two gaps, which the review table carries under DR4 and DR8.
 
-- At ff_cold the transfer bench found no operating point, so row function has no value there.
 - The DC loop gain at gain 8 misses our 84 dB budget at the hot corners (signoff run, schematic,
-  66.4 dB at ss_hot and 57.9 dB at ff_hot). The gain-8 error there stays within the row, at
-  0.049% at ss_hot and 0.064% at ff_hot.
-- The sizing script predicts more phase margin at tt, gain 1, 100 pF than the loop bench gives
-  (signoff run, schematic, tt, 67.3 deg). The README sets the two side by side. The model still
-  leaves out some phase, and we have not yet found where.
+  79.6 dB at ss_hot and 62.7 dB at ff_hot, read at 0.1 Hz). At 125 C the pseudo-resistors fall to
+  about 2e10 Ohm, so below a few hertz M10's gate no longer follows V1, and the clamp diodes leak
+  into V1. The transfer bench, which settles for microseconds, stays within the row. A level held
+  for seconds at 125 C would show the lower loop gain.
+- The transfer bench's operating point at ff_cold is listed in signoff/pending until it runs.
 
 The review cases and the run that covers each are in design_review.rst.
