@@ -27,9 +27,9 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        60 deg at the worst case. ``make sizing`` prints the predicted figures for every corner
        and load.
      - Rows pm_g1 and gm_g1 of the loop bench at every corner with 75 and 125 pF.
-     - Met. In the signoff run, schematic, the phase margin is lowest at ff_hot, 125 pF, with
-       54.4 deg, and 57.0 deg at ff_cold, 125 pF. The gain margin is lowest at ss_cold, 75 pF,
-       with 16.2 dB. The ff_hot margin is 0.6 deg under our own 55 deg budget.
+     - Met. In the signoff run, schematic, the phase margin is lowest at ff_cold, 125 pF, with
+       57.4 deg, and 57.5 deg at ff_hot, 125 pF. The gain margin is lowest at ff_cold, 75 pF,
+       with 16.1 dB.
    * - DR2
      - Making M9 a ratioed copy of the mirror forces a choice between a mirror too small for its
        offset share and a long M9 whose low fT pulls the bandwidth under the row at ss_hot.
@@ -37,8 +37,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - M10 and vbo alone set Iq, and the loop makes M9 carry the same. M9 is short (L 0.5 um)
        and the mirror M3/M4 is W 16 / L 2 um.
      - Rows offset_sigma (30 samples, fixed seeds), idd and ugf at ss_hot.
-     - Met for the rows. In the signoff run, schematic, the offset sigma is 1.95 mV and the
-       supply current 85.8 uA at tt, and the UGF 2.74 MHz at ss_hot, 100 pF. The breakdown run
+     - Met for the rows. In the signoff run, schematic, the offset sigma is 1.94 mV and the
+       supply current 85.9 uA at tt, and the UGF 2.79 MHz at ss_hot, 100 pF. The breakdown run
        that draws mismatch on one pair at a time is not built yet (listed in signoff/pending).
    * - DR3
      - The mirror's pole-zero doublet sits inside the loop, a few times above the crossover, and
@@ -48,9 +48,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        UGF or more.
      - Loop bench at tt, 125 pF, and the script's prediction beside the bench at tt, 100 pF in
        the README.
-     - Open. The rows are met, and the signoff run, schematic, gives 61.6 deg and 19.0 dB at tt,
-       125 pF and 67.3 deg at tt, 100 pF. The script predicts more phase margin at 100 pF than
-       the bench shows, so its model still leaves out some phase.
+     - Met. The signoff run, schematic, gives 62.6 deg and 18.7 dB at tt, 125 pF and 68.2 deg
+       at tt, 100 pF, where the script's netlist mode predicts 65.9 deg.
    * - DR4
      - The ladder always loads the output, so with a plain PMOS mirror the DC loop gain at gain 8
        leaves the gain error near the 0.1% row.
@@ -58,8 +57,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Cascoded PMOS mirror with long M3 and M4. The loop bench prints dc_loop_db, read at
        0.1 Hz.
      - Row function (transfer bench) at gain 8 at every corner, and dc_loop_db of the loop bench.
-     - Open. In the signoff run, schematic, dc_loop_db at gain 8 is 84.6 dB at tt, 100.1 dB at
-       ss_cold, 90.9 dB at ff_cold, 66.4 dB at ss_hot and 57.9 dB at ff_hot, so the hot corners
+     - Open. In the signoff run, schematic, dc_loop_db at gain 8 is 98.6 dB at tt, 100.4 dB at
+       ss_cold, 96.5 dB at ff_cold, 79.6 dB at ss_hot and 62.7 dB at ff_hot, so the hot corners
        miss our 84 dB budget. The gain-8 error is at most 0.064% (ff_hot) at the four corners
        that ran. At ff_cold the transfer bench found no operating point and gave no value.
    * - DR5
@@ -69,7 +68,7 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Noise budget set at 125 C and Gm1 of at least 45 uS. The sizing script prints the noise
        share of each device group.
      - Row dr_g1 at every corner.
-     - Met. The signoff run, schematic, gives 81.5 dB at ss_hot and 81.9 dB at ff_hot. The bench
+     - Met. The signoff run, schematic, gives 81.6 dB at ss_hot and 81.9 dB at ff_hot. The bench
        prints only the total, so the per-device shares come from the sizing script's model alone.
    * - DR6
      - An overload swings V1 by volts. Cb carries this to M10's gate, the pseudo-resistor diodes
@@ -79,7 +78,7 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        pseudo-resistors have three diodes each way.
      - Overload bench at every corner, project row overload_recovery (at most 20 us).
      - Met. In the signoff run, schematic, recovery is slowest at ss_hot with 2.32 us and
-       fastest at ff_cold with 1.55 us.
+       fastest at ff_cold with 1.56 us.
    * - DR7
      - Hold is counted from reset, not from the supply. A reset released while vdd still ramps
        leaves Cb charged to the wrong level and ready high with Iq far off.
@@ -108,8 +107,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        crossover.
      - Loop bench with hold = 1, gain 1, 125 pF at every corner, as the project's stretch row
        pm_g1_hold, which gates nothing.
-     - Recorded. In the signoff run, schematic, the margin is lowest at ff_cold with 64.2 deg
-       and highest at ss_hot with 70.9 deg.
+     - Recorded. In the signoff run, schematic, the margin is lowest at ff_cold with 64.6 deg
+       and highest at ss_hot with 72.7 deg.
    * - DR10
      - Two gain pins of a legal change that arrive with a little skew can be sampled between
        their edges. The logic then sees an illegal code for a cycle and raises err_o.
@@ -126,7 +125,7 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - medium
      - Each long bench is timed once before the CI budget is set.
      - Wall time of the whole sign-off run.
-     - Recorded in the README. The whole sign-off run took 49 s of wall time on 8 cores. It held
+     - Recorded in the README. The whole sign-off run took 54 s of wall time on 8 cores. It held
        every bench then configured, but no co-simulation, model, RTL or flow bench.
    * - C1
      - vdd moves within 3.0 to 3.6 V after hold has ended. V1 follows the supply but Cb keeps
