@@ -1,21 +1,23 @@
 cuedrive sequence, the whole driver with its control logic from reset through every gain
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * SCHEDULE
-* Reset is released at release. The first gain is measured once hold has ended. Each gain holds
+* vdd comes up in ramp_time with reset low, because the logic's outputs are all low in the first
+* operating point, which leaves the loop open there. Reset is released at release, with vdd long up.
+* The first gain is measured once hold has ended. Each gain holds
 * two input levels for settle_g each, and the input moves to the first level of the next gain
 * before the code changes. An illegal code comes before the change to gain 8.
-.param release=0.5u hold_end=11.5u
+.param ramp_time=1u release=2u hold_end=13u
 .param settle1=1.5u settle2=2u settle4=3u settle8=4u bad_time=1u
 .param start1={hold_end} start2={start1+2*settle1} start4={start2+2*settle2}
 .param start8={start4+2*settle4+bad_time} stop={start8+2*settle8}
 .param lead=0.2u ramp=0.1u edge=1n
 
 * SUPPLIES AND REFERENCES
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 {ramp_time} {vdd})
 Vddd vddd 0 {vddd}
 Vmid mid_src 0 1.3
 Rmid mid_src vmid 10
@@ -31,9 +33,8 @@ Vin in_src 0 pwl(
 + {start8+settle8} 1.2 {start8+settle8+ramp} 1.4)
 Rin in_src inp 1k
 
-* CLOCK, RESET AND GAIN CODE
+* RESET AND GAIN CODE
 * The illegal code 0110 stands from start8 - bad_time until 1000 follows at start8 + lead.
-Vclk clk_src 0 pulse(0 {vddd} 10n {edge} {edge} {10n-edge} 20n)
 Vrst rst_src 0 pwl(0 0 {release} 0 {release+edge} {vddd})
 Vg0 g0_src 0 pwl(0 {vddd} {start2+lead} {vddd} {start2+lead+edge} 0)
 Vg1 g1_src 0 pwl(0 0 {start2+lead} 0 {start2+lead+edge} {vddd}
@@ -42,7 +43,6 @@ Vg1 g1_src 0 pwl(0 0 {start2+lead} 0 {start2+lead+edge} {vddd}
 Vg2 g2_src 0 pwl(0 0 {start4+lead} 0 {start4+lead+edge} {vddd}
 + {start8+lead} {vddd} {start8+lead+edge} 0)
 Vg3 g3_src 0 pwl(0 0 {start8+lead} 0 {start8+lead+edge} {vddd})
-Rclk clk_src clk 100
 Rrst rst_src rst 100
 Rg0 g0_src g0 100
 Rg1 g1_src g1 100
@@ -50,12 +50,18 @@ Rg2 g2_src g2 100
 Rg3 g3_src g3 100
 
 * CONTROL LOGIC
-* A single threshold keeps the bridge from passing an unknown level, which Icarus would take as a
-* second clock edge.
-aadc [clk rst g3 g2 g1 g0] [clk_d rst_d g3_d g2_d g1_d g0_d] adc
+* A single threshold keeps the bridges from passing an unknown level, which Icarus would take as a
+* second edge. The clock is a digital source: it reaches only the logic, and an analog clock made
+* the run more than ten times slower for its edges alone.
+aclock 0 clk_d clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
+aadc [rst g3 g2 g1 g0] [rst_d g3_d g2_d g1_d g0_d] adc
 .model adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d hold_d err_d ready_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cuedrive_ctrl.vvp"]
+* Icarus cannot step back in time. An output delay longer than the 20 ns longest step lets
+* d_cosim pass every output on without cutting back a step that ngspice has taken, which otherwise
+* ends in a time reversal when the shorter step fails. All outputs move 25 ns later together.
+.model ctrl d_cosim delay=25n simulation="ivlng" sim_args=["$ROOT/build/rtl/cuedrive_ctrl.vvp"]
 adac [s8_d s4_d s2_d s1_d hold_d err_d ready_d] [c8 c4 c2 c1 ch err ready] dac
 .model dac dac_bridge out_low=0 out_high={vddd} t_rise={edge} t_fall={edge}
 

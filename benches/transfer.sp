@@ -1,21 +1,23 @@
 cuedrive transfer, every gain in turn through the level shifters and gain switches
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 * SCHEDULE
-* Hold stands at first, as after a reset, so the operating point finds M10's gate at vbo. Each gain
+* vdd comes up in ramp_time, because the operating point with vdd up does not converge at the cold
+* corners at 3.6 V. Hold stands until hold_end, as after a reset, so that Cb takes its quiescent
+* charge. Released 0.5 us after the ramp, it left gain errors of 1 to 10% at ff_cold. Each gain
 * then holds two input levels for settle_g each. The input moves to the first level of the next gain
 * before that gain is selected, so the output never leaves its range.
-.param hold_end=1u settle1=1.5u settle2=2u settle4=3u settle8=4u
+.param ramp_time=0.5u hold_end=4u settle1=1.5u settle2=2u settle4=3u settle8=4u
 .param start1={hold_end+0.5u} start2={start1+2*settle1} start4={start2+2*settle2}
 .param start8={start4+2*settle4}
 .param stop={start8+2*settle8}
 .param lead=0.2u ramp=0.1u edge=1n overlap=20n
 
 * SUPPLIES AND REFERENCES
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 {ramp_time} {vdd})
 Vddd vddd 0 {vddd}
 Vmid mid_src 0 1.3
 Rmid mid_src vmid 10
