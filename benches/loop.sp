@@ -78,5 +78,6 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 echo "gm_db = $&gm_db"
 echo "dc_loop_db = $&dc_loop_db"
+wrdata loop.dat loop
 .endc
 .end
