@@ -1,6 +1,7 @@
 from .wave import MeasError, Wave, read_params, read_wrdata
 from .thd import ThdResult, thd
 from .settle import SettleResult, settle
+from .polefit import AcData, PoleFit, RealPolesError, polefit, read_ac
 
 __all__ = [
     "MeasError",
@@ -11,4 +12,9 @@ __all__ = [
     "thd",
     "SettleResult",
     "settle",
+    "AcData",
+    "PoleFit",
+    "RealPolesError",
+    "polefit",
+    "read_ac",
 ]
