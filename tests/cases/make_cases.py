@@ -21,6 +21,12 @@ STEP_END = 7e-6
 STEP_LOW, STEP_HIGH = 0.8, 1.8
 TAU_SLOW, TAU_FAST = 100e-9, 50e-9
 
+# LOOP CASES
+LOOP = {"dc_db": 116.0, "dominant": 6.0, "pair": 12e6, "zeta": 0.6, "zero": 18e6, "far": 200e6}
+LOOP_DECADES = (-1, 9)
+LOOP_PER_DECADE = 40
+LOOP_TRUNCATED_TOP = 1e6  # below the unity crossing
+
 
 def row(values):
     return "".join(f"{value: .8e} " for value in values) + "\n"
@@ -76,6 +82,32 @@ def write_step(folder, taus):
     (folder / "step.par").write_text(f"# {NOTE}\nsteps = {steps}\nwindow = 1e-6\n")
 
 
+def loop_gain(frequency):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * LOOP["pair"]
+    quadratic = 1 + 2 * LOOP["zeta"] * s / w0 + (s / w0) ** 2
+    numerator = 10 ** (LOOP["dc_db"] / 20) * (1 + s / (2 * math.pi * LOOP["zero"]))
+    return numerator / ((1 + s / (2 * math.pi * LOOP["dominant"])) * quadratic
+                        * (1 + s / (2 * math.pi * LOOP["far"])))
+
+
+def write_loop(folder, top=None, garble_row=None):
+    """Frequency, real and imaginary columns, as ngspice's wrdata writes a complex vector."""
+    folder = HERE / folder
+    folder.mkdir(exist_ok=True)
+    low, high = LOOP_DECADES
+    lines = []
+    for index in range((high - low) * LOOP_PER_DECADE + 1):
+        frequency = 10 ** (low + index / LOOP_PER_DECADE)
+        if top is not None and frequency > top:
+            break
+        value = loop_gain(frequency)
+        lines.append("".join(f"{number: .10e} " for number in (frequency, value.real, value.imag)) + "\n")
+    if garble_row is not None:
+        lines[garble_row] = " 1.0000000000e+03 Warning: vector truncated\n"
+    (folder / "loop.dat").write_text("".join(lines))
+
+
 def main():
     print(f"make_cases.py: writing the generated test cases in {HERE}")
     write_thd("thd_sine", SETTLE_PERIODS + PERIODS)
@@ -83,6 +115,9 @@ def main():
     write_thd("thd_garbled", SETTLE_PERIODS + PERIODS, garble_row=100)
     write_step("step_slow_rise", (TAU_SLOW, TAU_FAST))
     write_step("step_slow_fall", (TAU_FAST, TAU_SLOW))
+    write_loop("loop_pair")
+    write_loop("loop_truncated", top=LOOP_TRUNCATED_TOP)
+    write_loop("loop_garbled", garble_row=160)
 
 
 if __name__ == "__main__":
