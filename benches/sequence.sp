@@ -3,13 +3,16 @@ cuedrive sequence, the whole driver with its control logic from reset through ev
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* ngspice cuts trtol to 1 when XSPICE devices are present, and the step at the hold edge then failed
+* at ff_hot with timestep too small, so trtol keeps its usual value of 7.
+.option xtrtol=7
 
 * SCHEDULE
 * vdd comes up in ramp_time with reset low, because the logic's outputs are all low in the first
 * operating point, which leaves the loop open there. Reset is released at release, with vdd long up.
-* The first gain is measured once hold has ended. Each gain holds
-* two input levels for settle_g each, and the input moves to the first level of the next gain
-* before the code changes. An illegal code comes before the change to gain 8.
+* The first gain is measured once hold has ended. Each gain holds two input levels for settle_g
+* each, and the input moves to the first level of the next gain before the code changes. An illegal
+* code comes before the change to gain 8.
 .param ramp_time=1u release=2u hold_end=13u
 .param settle1=1.5u settle2=2u settle4=3u settle8=4u bad_time=1u
 .param start1={hold_end} start2={start1+2*settle1} start4={start2+2*settle2}
@@ -57,6 +60,7 @@ aclock 0 clk_d clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
 aadc [rst g3 g2 g1 g0] [rst_d g3_d g2_d g1_d g0_d] adc
 .model adc adc_bridge in_low={vddd/2} in_high={vddd/2}
+* The bits map onto the wrapper's two vectors, most significant first.
 actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d hold_d err_d ready_d] ctrl
 * Icarus cannot step back in time. An output delay longer than the 20 ns longest step lets
 * d_cosim pass every output on without cutting back a step that ngspice has taken, which otherwise

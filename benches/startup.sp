@@ -3,6 +3,9 @@ cuedrive start-up, supply ramp and reset release with the control logic running
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* ngspice cuts trtol to 1 when XSPICE devices are present, and the step at the hold edge then failed
+* at ff_hot with timestep too small, so trtol keeps its usual value of 7.
+.option xtrtol=7
 
 * SCHEDULE
 * vdd ramps from 0 over ramp_time and reset is released as vdd passes 3.0 V. The record runs well
@@ -34,6 +37,7 @@ aclock 0 clk_d clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
 aadc [rst 0 0 0 g0] [rst_d g3_d g2_d g1_d g0_d] adc
 .model adc adc_bridge in_low={vddd/2} in_high={vddd/2}
+* The bits map onto the wrapper's two vectors, most significant first.
 actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d hold_d err_d ready_d] ctrl
 * Icarus cannot step back in time. An output delay longer than the 20 ns longest step lets
 * d_cosim pass every output on without cutting back a step that ngspice has taken, which otherwise
