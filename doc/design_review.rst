@@ -86,8 +86,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - rst_n stays low until vdd reaches 3.0 V and vddd 1.08 V, from the chip's supervisor. The
        macro has no supply monitor of its own, because it would duplicate the chip's.
      - Start-up bench with a 20 us ramp, reset released at 3.0 V and a 50 MHz clock.
-     - Not built yet (listed in signoff/pending). No start-up bench is in the sign-off
-       configuration.
+     - Met. In the signoff run, schematic, ready_us is 10.3 to 10.4 us at every corner, which is
+       the hold count of 514 cycles at 50 MHz plus settling.
    * - DR8
      - No corner run made the level shifters flip, and at slow NMOS, 1.08 V and -40 C the latch
        has far less overdrive than at typical.
@@ -95,10 +95,9 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Shifters sized for three times the needed pull-down at slow NMOS, 1.08 V and -40 C. The
        transfer bench steps every gain through sg13g2 buffer cells and the shifters.
      - Row function at every corner. One crossing run at sf outside CI.
-     - Open. In the signoff run, schematic, the gain error is at most 0.064% (ff_hot) at tt,
-       ss_cold, ss_hot and ff_hot. At ff_cold the run gave no value. The sf crossing was not run,
-       and the crossing runs stand in signoff/pending. The shifter's comments give only a latch
-       current at sf from sizing, and the history records no crossing run.
+     - Met. In the signoff run, schematic, the worst gain error is 0.036% at ss_hot. The sf
+       crossing (3.6 V, 1.08 V, -40 C) was run once outside CI through the transfer bench and gave
+       0.00096%, with every shifter flipping. The other crossing runs stand in signoff/pending.
    * - DR9
      - While hold ties M10's gate to vbo only M9 drives the load, and the gain-1 margin drops.
        The part is in this state after every reset.
@@ -117,23 +116,27 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        (rtl/cuedrive_ctrl.sv).
      - The Icarus self-check in tests/rtl/ changes two pins one clock apart, through 0011 and
        through 0000, and once with 2 ns of skew. The project's row rtl_bench.
-     - Not built yet (listed in signoff/pending). tests/test_rtl.py runs the self-check, and it
-       passed, but no sign-off bench runs it yet.
+     - Open. tests/test_rtl.py runs the self-check in CI and it passes, and the planted fault
+       no_stability_check is caught by it. The sign-off row rtl_bench is not built yet (listed in
+       signoff/pending).
    * - DR11
      - The CI estimate came close to its time limit on two cores, with the THD stretch run and
        the co-simulations the longest.
      - medium
      - Each long bench is timed once before the CI budget is set.
      - Wall time of the whole sign-off run.
-     - Recorded in the README. The whole sign-off run took 54 s of wall time on 8 cores. It held
-       every bench then configured, but no co-simulation, model, RTL or flow bench.
+     - Recorded in the README, with the time of each long bench at tt. No model, RTL or flow
+       bench exists yet.
    * - C1
      - vdd moves within 3.0 to 3.6 V after hold has ended. V1 follows the supply but Cb keeps
        the old level, so M9 and M10 are over- or under-driven for seconds.
      - high
      - None in the design yet. The fix would be to assert hold again after a supply change.
-     - A bench that steps or slowly ramps vdd after hold.
-     - Not built yet (listed in signoff/pending).
+     - Bench supply_step, the project's row supply_step_idd (supply current within 10% of its
+       settled value 35 us after a 0.3 V step).
+     - Open (listed in signoff/pending). The case holds: in the signoff run, schematic, the supply
+       current ends 117% high at tt and 137% high at ss_cold after a 0.3 V rise, and 40 to 43%
+       low after a 0.3 V fall at the ff corners. Hold is not asserted again yet.
    * - C2
      - An overload during hold, such as inp held at 0 V through power-up, or one that lasts
        seconds, leaves Cb charged against a clamped V1, so M10 starts far from its quiescent
@@ -141,9 +144,12 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - high
      - The clamp limits V1 to about a threshold voltage from its quiescent level, and a 20 us
        overload recovers within its row (DR6).
-     - Overload bench for the 20 us case only. Neither the power-up case nor a long overload is
-       benched.
-     - Open (listed in signoff/pending).
+     - Bench low_input_hold, the project's row low_input_hold_idd (inp at 0 V through hold, then
+       mid-scale; supply current within 10% of its settled value). The overload bench covers a
+       20 us overload. An overload of seconds is not benched.
+     - Open (listed in signoff/pending). The case holds: in the signoff run, schematic, the supply
+       current ends 22 to 25% low at every corner. Clamp conduction is not flagged to the logic
+       yet.
    * - C3
      - A start-up figure taken against the end of the record passes even when the output has
        settled to a wrong quiescent current.
@@ -151,4 +157,7 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Measure ready_us against a reference operating point within a band, and fail when the
        band is never entered or is left after hold.
      - Start-up bench, row startup.
-     - Open. Row startup is listed in signoff/pending, with no start-up bench configured.
+     - Fixed. The start-up bench runs a second driver at the final supply with hold high as the
+       reference, since a co-simulated run takes one analysis only, and fails when out or the
+       supply current never enters a 1 mV and 2% band or leaves it later than 1 us after hold
+       ends. With a 16-cycle hold the run fails.

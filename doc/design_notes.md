@@ -79,17 +79,38 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
   rppd's own voltage coefficient and not by the simulator, since ideal resistors give -217 dBc.
   We read it from single-corner runs of benches/thd_floor.sp, the bench of row thd_floor.
 
+## Simulator and co-simulation notes
+
+- **Clock counted twice.** An adc_bridge with in_low below in_high passes an unknown level between
+  them, which Icarus took as a second clock edge, so hold lasted 5.2 us. The bridges now use a
+  single threshold, and the clock comes from a digital d_osc, which also made the runs 17 times
+  faster than an analog clock through a bridge.
+- **One analysis per run.** d_cosim runs its simulator once, so a second analysis leaves its
+  outputs stuck. The start-up bench therefore takes its reference from a second driver at the
+  final supply with hold high, run beside the first.
+- **Time reversal.** When ngspice cut back a step that d_cosim had already taken, the run stopped
+  with a time reversal. An output delay of 25 ns, longer than the longest step, cures it.
+- **Time step at ff_hot.** ngspice lowers trtol to 1 when XSPICE devices are present, and the
+  start-up run stopped at the hold shifter's edge. The co-simulated benches set xtrtol to 7.
+- **Hold released too soon.** Releasing hold 0.5 us after vdd reached 3.6 V at ff_cold left Cb
+  short of its charge and gave 1 to 10% gain error. The transfer bench keeps hold high until 4 us.
+
 ## Open items
 
 signoff/pending lists the rows and the parts of the plan that are not built or not run yet,
 each with its reason, and the sign-off run prints it after its verdict. The sign-off run of the
-schematic also shows two gaps, which the review table carries under DR4 and DR8.
+schematic also shows three gaps, which the review table carries under DR4, C1 and C2.
 
 - The DC loop gain at gain 8 misses our 84 dB budget at the hot corners (signoff run, schematic,
   79.6 dB at ss_hot and 62.7 dB at ff_hot, read at 0.1 Hz). At 125 C the pseudo-resistors fall to
   about 2e10 Ohm, so below a few hertz M10's gate no longer follows V1, and the clamp diodes leak
   into V1. The transfer bench, which settles for microseconds, stays within the row. A level held
   for seconds at 125 C would show the lower loop gain.
-- The transfer bench's operating point at ff_cold is listed in signoff/pending until it runs.
+- A 0.3 V supply step after hold moves M9 and M10 together, because Cb keeps its old level
+  (signoff run, schematic: the supply current ends 117% high at tt after a rise and 43% low at
+  ff_cold after a fall). Hold should be asserted again after a supply change.
+- A power-up with inp held at 0 V leaves Cb charged against the clamped V1, and the supply
+  current ends 22 to 25% low (signoff run, schematic). Clamp conduction should hold off the end
+  of hold. Both fixes change the architecture and wait for their review.
 
 The review cases and the run that covers each are in design_review.rst.
