@@ -2,15 +2,22 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := loop thd noise step offset idd transfer overload
+TYPICAL_BENCHES := loop thd noise step offset idd transfer overload sequence startup
 
-.PHONY: all test signoff check typical clean
+.PHONY: all deps test signoff check typical clean
 
 all: tables rtl
 
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D)
+	@touch $@
+
 include $(wildcard mk/*.mk)
 
-test:
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole; the open rows print afterwards either way.
@@ -24,7 +31,7 @@ signoff: all
 
 check: test signoff
 
-typical: all
+typical: deps all
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/cuedrive.toml $$bench --corner tt || exit 1; \
 	done

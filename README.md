@@ -39,6 +39,11 @@ Every figure below is from the transistor-level schematic, simulated by `signoff
 | Supply current, 3.3 V, 27 C | at most 120 uA | 85.9 uA | (tt only) |
 | Overload recovery, gain 8, project row | at most 20 us | 1.92 us | 2.32 us, ss_hot |
 | THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot |
+| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0016 % | 0.036 %, ss_hot |
+| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.0015 % | (tt only) |
+| Reset release to output and supply current settled | at most 100 us | 10.4 us | 10.4 us, ff_hot |
+| Supply current after a 0.3 V supply step, project row | within 10 % | 117 % high, not met | 137 %, ss_cold |
+| Supply current after power-up with inp at 0 V, project row | within 10 % | 24 % low, not met | 25 %, ff_cold |
 
 The rows that are not met yet, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason. The gain-error row of the transfer bench, the co-simulated sequence and start-up rows, the Verilog-A model, the logic's bench and flow, and the drawn core are among them.
 
@@ -48,19 +53,19 @@ The rows that are not met yet, and every part of the driver that is not built ye
 
 | Quantity | Script (model) | Loop bench (schematic) |
 |---|---|---|
-| Complex pole pair | 11.2 MHz, damping 0.81 | not extracted |
-| LHP zero | 17.9 MHz | not extracted |
+| Complex pole pair | 11.2 MHz, damping 0.81 | 14.4 MHz, damping 0.77 (fit) |
+| LHP zero | 17.9 MHz | not resolved |
 | Unity-gain frequency | 3.94 MHz | 3.95 MHz |
 | Phase margin | 65.9 deg | 68.2 deg |
 | Gain margin | 19.1 dB | 17.8 dB |
 
-The loop bench measures the loop gain by Tian's double injection and does not fit poles or zeros to it, so the simulated pole pair and zero are not given. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
+The loop bench measures the loop gain by Tian's double injection, and the loopfit entry fits the form of eq. 1 with one extra real pole to it (`meas/polefit.py`), from the dominant pole up to five times the unity-gain frequency. The fitted zero lands near 77 MHz, far above the top of that band, where the data cannot tell it from the parasitic poles, so it is not quoted; a fit of the same tt data by hand with the zero held at the predicted 17.9 MHz moved the pair to 12.7 MHz, damping 0.80, with the same fit quality. The pair is therefore good to about 10 %. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
 
 ## Set-up
 
 The project needs the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on these machines. signoff judges every row. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the driver's main benches at the typical corner:
+Each of the two commands below first installs the Python packages of `requirements.txt` with pip and builds what it needs from source. Run the driver's main benches at the typical corner:
 
 ```
 make typical
@@ -82,7 +87,9 @@ Timed once on this 8-core machine:
 |---|---|
 | thd at gain 4, 5 kHz, tt (ngspice alone) | 10.8 s |
 | thd at gain 1, 1 kHz, tt (ngspice alone) | 11.9 s |
-| Whole `signoff run signoff/cuedrive.toml`, without the co-simulated benches | 54 s wall, 5.9 CPU minutes |
+| sequence at tt (`signoff sim`, co-simulation) | 14 s |
+| startup at tt (`signoff sim`, co-simulation) | 18 s |
+| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 1 min 26 s wall, 9.4 CPU minutes |
 
 ## Layout of the project
 
