@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wave import MeasError, _parse_line
+from .wave import MeasError, read_table
 
 MIN_POINTS = 20
 MIN_BAND_POINTS = 20
@@ -62,46 +62,11 @@ class AcData:
 
 def read_ac(path, min_points=MIN_POINTS):
     """Read a wrdata file of complex vectors: frequency, real and imaginary columns for each."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasError(f"{path}: no such file")
-
-    rows = []
-    width = None
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            fields = _parse_line(path, number, line)
-            if width is None:
-                width = len(fields)
-                if width < 3 or width % 3:
-                    raise MeasError(f"{path}:{number}: {width} columns, expected frequency, "
-                                    "real and imaginary for each vector")
-            elif len(fields) != width:
-                raise MeasError(f"{path}:{number}: {len(fields)} columns, the first row has {width}")
-            rows.append(fields)
-
-    if not rows:
-        raise MeasError(f"{path}: empty file")
-    if len(rows) < min_points:
-        raise MeasError(f"{path}: {len(rows)} points, at least {min_points} needed")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        number = int(np.argwhere(~np.isfinite(table))[0][0]) + 1
-        raise MeasError(f"{path}: NaN or infinite value in data row {number}")
-
-    frequency = table[:, 0]
-    for column in range(3, width, 3):
-        if not np.array_equal(table[:, column], frequency):
-            raise MeasError(f"{path}: frequency column {column + 1} differs from the first")
-    if np.any(np.diff(frequency) <= 0):
-        number = int(np.argmax(np.diff(frequency) <= 0)) + 2
-        raise MeasError(f"{path}: frequency does not increase at data row {number}")
-
-    signals = [table[:, column] + 1j * table[:, column + 1] for column in range(1, width, 3)]
-    return AcData(frequency=frequency, signals=signals, path=str(path))
+    table = read_table(path, 3, ("frequency", "frequency, real and imaginary for each vector"),
+                       min_points)
+    signals = [table[:, column] + 1j * table[:, column + 1]
+               for column in range(1, table.shape[1], 3)]
+    return AcData(frequency=table[:, 0], signals=signals, path=str(Path(path)))
 
 
 def _crossing(frequency, magnitude, level, start=0):

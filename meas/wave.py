@@ -27,11 +27,16 @@ def _parse_line(path, number, line):
         raise MeasError(f"{path}:{number}: not a numeric line: {line.strip()[:60]!r}") from None
 
 
-def read_wrdata(path, min_points=16):
-    """Read a wrdata file written after linearize: time and value pairs, one row a time point."""
+def read_table(path, group, names, min_points):
+    """Read whitespace columns in groups of `group`, each group led by the same sweep column.
+
+    names gives the sweep and the group's words for the messages, such as ("time", "time and value
+    pairs"). Returns the table as a float array, checked for shape, numbers and a shared sweep.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasError(f"{path}: no such file")
+    sweep, expected = names
 
     rows = []
     width = None
@@ -42,8 +47,8 @@ def read_wrdata(path, min_points=16):
             fields = _parse_line(path, number, line)
             if width is None:
                 width = len(fields)
-                if width < 2 or width % 2:
-                    raise MeasError(f"{path}:{number}: {width} columns, expected time and value pairs")
+                if width < group or width % group:
+                    raise MeasError(f"{path}:{number}: {width} columns, expected {expected}")
             elif len(fields) != width:
                 raise MeasError(f"{path}:{number}: {len(fields)} columns, the first row has {width}")
             rows.append(fields)
@@ -58,16 +63,23 @@ def read_wrdata(path, min_points=16):
         number = int(np.argwhere(~np.isfinite(table))[0][0]) + 1
         raise MeasError(f"{path}: NaN or infinite value in data row {number}")
 
+    for column in range(group, width, group):
+        if not np.array_equal(table[:, column], table[:, 0]):
+            raise MeasError(f"{path}: {sweep} column {column + 1} differs from the first")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        number = int(np.argmax(np.diff(table[:, 0]) <= 0)) + 2
+        raise MeasError(f"{path}: {sweep} does not increase at data row {number}")
+    return table
+
+
+def read_wrdata(path, min_points=16):
+    """Read a wrdata file written after linearize: time and value pairs, one row a time point."""
+    table = read_table(path, 2, ("time", "time and value pairs"), min_points)
+    width = table.shape[1]
     time = table[:, 0]
-    for column in range(2, width, 2):
-        if not np.array_equal(table[:, column], time):
-            raise MeasError(f"{path}: time column {column + 1} differs from the first")
 
     # Uniform step
     differences = np.diff(time)
-    if np.any(differences <= 0):
-        number = int(np.argmax(differences <= 0)) + 2
-        raise MeasError(f"{path}: time does not increase at data row {number}")
     step = (time[-1] - time[0]) / (len(time) - 1)
     worst = np.max(np.abs(differences - step)) / step
     if worst > STEP_TOLERANCE:
@@ -75,7 +87,7 @@ def read_wrdata(path, min_points=16):
                         "linearize before wrdata")
 
     signals = [table[:, column] for column in range(1, width, 2)]
-    return Wave(time=time, signals=signals, step=step, path=str(path))
+    return Wave(time=time, signals=signals, step=step, path=str(Path(path)))
 
 
 def read_params(path, required=(), optional=(), text=()):
