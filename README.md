@@ -49,7 +49,7 @@ The rows that are not met yet, and every part of the driver that is not built ye
 
 ### Sizing script against the loop bench
 
-`make sizing` sizes the core from gm/ID tables that `make tables` sweeps in ngspice, following the recycling current-buffer paper (Wang et al., Section II, eqs. 3, 4, 9 and 10). `python3 design/size_core.py --tables build/gmid/tables.npz --netlist circuits/cuedrive_core.spice` predicts the loop of the netlist as drawn. At tt, gain 1, 100 pF:
+`make sizing` sizes the core from gm/ID tables that `make tables` sweeps in ngspice, following "Micropower Two-Stage Amplifier Employing Recycling Current-Buffer Miller Compensation" (Section II, eqs. 3, 4, 9 and 10). `python3 design/size_core.py --tables build/gmid/tables.npz --netlist circuits/cuedrive_core.spice` predicts the loop of the netlist as drawn. At tt, gain 1, 100 pF:
 
 | Quantity | Script (model) | Loop bench (schematic) |
 |---|---|---|
@@ -59,7 +59,7 @@ The rows that are not met yet, and every part of the driver that is not built ye
 | Phase margin | 65.9 deg | 68.2 deg |
 | Gain margin | 19.1 dB | 17.8 dB |
 
-The loop bench measures the loop gain by Tian's double injection, and the loopfit entry fits the form of eq. 1 with one extra real pole to it (`meas/polefit.py`), from the dominant pole up to five times the unity-gain frequency. The fitted zero lands near 77 MHz, far above the top of that band, where the data cannot tell it from the parasitic poles, so it is not quoted; a fit of the same tt data by hand with the zero held at the predicted 17.9 MHz moved the pair to 12.7 MHz, damping 0.80, with the same fit quality. The pair is therefore good to about 10 %. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
+The loop bench measures the loop gain by Tian's double injection, and the loopfit entry fits the form of eq. 1 with one extra real pole to it (`meas/polefit.py`), from the dominant pole up to five times the unity-gain frequency. The fitted zero lands near 77 MHz, far above the top of that band, where the data cannot tell it from the parasitic poles, so it is not quoted; a separate fit of the same tt data with the zero held at the predicted 17.9 MHz moved the pair to 12.7 MHz, damping 0.80, with the same fit quality. The pair is therefore good to about 10 %. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
 
 ## Set-up
 
