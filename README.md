@@ -89,7 +89,7 @@ Timed once on this 8-core machine:
 | thd at gain 1, 1 kHz, tt (ngspice alone) | 11.9 s |
 | sequence at tt (`signoff sim`, co-simulation) | 14 s |
 | startup at tt (`signoff sim`, co-simulation) | 18 s |
-| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 1 min 26 s wall, 9.4 CPU minutes |
+| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 1 min 17 s wall, 7.7 CPU minutes |
 
 ## Layout of the project
 
