@@ -42,13 +42,13 @@ XMR6 pr4 pr4 g10 g10 sg13_hv_pmos w=0.5u l=2u
 * V1 CLAMP
 * r1 copies V1 at the quiescent point. A PMOS diode each way between them conducts once V1
 * leaves r1 by about a threshold, so that Cb never moves M10's gate far enough to discharge
-* through the pseudo-resistors. r1 carries 5.6 uA, more than the first stage can push.
+* through the pseudo-resistors. r1 carries about 9 uA, more than the first stage can push.
 XM9R r1 r1 vdd vdd sg13_hv_pmos w=5u l=0.5u               ; one M9 finger at the quiescent density
-XMCN r1 vbo vss vss sg13_hv_nmos w=4u l=0.5u               ; one vbo unit, 5.6 uA
+XMCN r1 vbo vss vss sg13_hv_nmos w=4u l=0.5u               ; one vbo unit, about 9 uA at 2.5 V of drain
 XMCU r1 r1 v1 v1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 high, own well
 XMCL v1 v1 r1 r1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 low, own well
 
 * HOLD SWITCH
-XMH g10 hold hh vss sg13_hv_nmos w=1u l=0.45u
+XMH g10 hold hh vss sg13_hv_nmos w=1u l=0.45u               ; a few kOhm, small against XRH
 XRH hh vbo vss rhigh w=0.5u l=110u                        ; 300 kOhm lets g10 follow Cb at crossover
 .ends cuedrive_core
