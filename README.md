@@ -45,7 +45,7 @@ Every figure below is from the transistor-level schematic, simulated by `signoff
 | Supply current after a 0.3 V supply step, project row | within 10 % | 117 % high, not met | 137 %, ss_cold |
 | Supply current after power-up with inp at 0 V, project row | within 10 % | 24 % low, not met | 25 %, ff_cold |
 
-The rows that are not met yet, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason. The gain-error row of the transfer bench, the co-simulated sequence and start-up rows, the Verilog-A model, the logic's bench and flow, and the drawn core are among them.
+The rows that are not met yet, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason. Among them are the two supply-current rows above, which show that Cb keeps a stale charge after a supply step or a power-up with the input at 0 V, the Verilog-A model, the logic's sign-off bench and flow, and the drawn core.
 
 ### Sizing script against the loop bench
 
