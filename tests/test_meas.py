@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_post  # noqa: E402
 from meas import MeasError, read_params, read_wrdata, settle, thd  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -28,17 +27,6 @@ def first_order(time, step_time, initial, final, tau):
     rise = 1 - np.exp(-np.clip(time - step_time, 0, None) / tau)
     return initial + (final - initial) * rise
 
-
-def run_post(script, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(ROOT / "meas" / script)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        figures[name] = float(value)
-    return done, figures
 
 
 # WAVEFORM READING

@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from postrun import run_post  # noqa: E402
 from meas import MeasError, RealPolesError, polefit, read_ac  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -30,17 +29,6 @@ def loop_gain(frequency, dc_db=116.0, dominant=6.0, pair=12e6, zeta=0.6, zero=18
         value = value / (1 + s / (2 * math.pi * far))
     return value
 
-
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(ROOT / "meas" / "post_loop.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        figures[name] = float(value)
-    return done, figures
 
 
 # FIT
@@ -116,7 +104,7 @@ def test_read_ac_columns():
 
 
 def test_post_loop():
-    done, figures = run_post(CASES / "loop_pair")
+    done, figures = run_post("post_loop.py", CASES / "loop_pair")
     assert done.returncode == 0, done.stderr
     assert figures["pair_mhz"] == pytest.approx(12.0, rel=0.03)
     assert figures["pair_zeta"] == pytest.approx(0.6, abs=0.03)
@@ -129,19 +117,19 @@ def test_post_loop():
     ("loop_garbled", "loop.dat:161: not a numeric line"),
 ])
 def test_post_loop_fails(case, message):
-    done, figures = run_post(CASES / case)
+    done, figures = run_post("post_loop.py", CASES / case)
     assert done.returncode != 0
     assert "post_loop: error: " in done.stderr and message in done.stderr
     assert not figures
 
 
 def test_post_loop_missing_file(tmp_path):
-    done, figures = run_post(tmp_path)
+    done, figures = run_post("post_loop.py", tmp_path)
     assert done.returncode != 0 and "no such file" in done.stderr
     assert not figures
 
 
 def test_post_loop_two_columns(tmp_path):
     (tmp_path / "loop.dat").write_text("".join(f"{k}e3 1.0\n" for k in range(1, 40)))
-    done, _ = run_post(tmp_path)
+    done, _ = run_post("post_loop.py", tmp_path)
     assert done.returncode != 0 and "expected frequency, real and imaginary" in done.stderr
