@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wave import MeasError, read_table
+from .wave import MeasError, check_sweep, read_table
 
 MIN_POINTS = 20
 MIN_BAND_POINTS = 20
@@ -150,19 +150,10 @@ def _levenberg_marquardt(theta, s, target, extra, hold=()):
 
 
 def _check_input(frequency, loop):
-    frequency = np.asarray(frequency, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != loop.shape:
-        raise MeasError("frequency and loop gain must be one-dimensional and of equal length")
-    if len(frequency) < MIN_POINTS:
-        raise MeasError(f"{len(frequency)} points, at least {MIN_POINTS} needed")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
-        raise MeasError("frequency or loop gain holds NaN or infinite values")
+    frequency, loop = check_sweep(frequency, loop, ("frequency", "loop gain"), MIN_POINTS,
+                                  kind=complex)
     if frequency[0] <= 0:
         raise MeasError(f"frequency must be positive, the first is {frequency[0]:g}")
-    if np.any(np.diff(frequency) <= 0):
-        number = int(np.argmax(np.diff(frequency) <= 0)) + 1
-        raise MeasError(f"frequency does not increase at point {number}")
     if np.any(loop == 0):
         raise MeasError("loop gain is exactly zero at some frequency")
     return frequency, loop

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,19 +7,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasError, polefit, read_ac  # noqa: E402
+from meas.post import report  # noqa: E402
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasError("SIGNOFF_DIR is not set")
-
-    data = read_ac(Path(folder) / "loop.dat")
+def figures(folder):
+    data = read_ac(folder / "loop.dat")
     if len(data.signals) != 1:
         raise MeasError(f"loop.dat holds {len(data.signals)} vectors, expected the loop gain alone")
     fit = polefit(data.frequency, data.signals[0])
 
-    lines = [
+    return [
         f"pair_mhz = {fit.pair_mhz:.4f}",
         f"pair_zeta = {fit.zeta:.4f}",
         f"zero_mhz = {fit.zero_mhz:.4f}",
@@ -28,12 +24,7 @@ def main():
         f"fit_rms_deg = {fit.rms_deg:.3f}",
         f"fit_top_mhz = {fit.band_hz[1] / 1e6:.4f}",
     ]
-    print("\n".join(lines))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasError, OSError) as error:
-        print(f"post_loop: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    report("post_loop", figures)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasError, read_params, read_wrdata, settle  # noqa: E402
+from meas.post import report  # noqa: E402
 
 
 def step_times(text):
@@ -22,11 +22,7 @@ def step_times(text):
     return times
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
+def figures(folder):
 
     params = read_params(folder / "step.par", required=("steps", "window"),
                          optional=("band",), text=("steps",))
@@ -50,12 +46,8 @@ def main():
     if falling:
         lines.append(f"settle_fall_us = {1e6 * max(falling):.4f}")
     lines.append(f"step_v = {max(abs(result.step) for result in results):.6f}")
-    print("\n".join(lines))
+    return lines
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasError, OSError) as error:
-        print(f"post_step: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    report("post_step", figures)

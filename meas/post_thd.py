@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,13 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasError, read_params, read_wrdata, thd  # noqa: E402
+from meas.post import report  # noqa: E402
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
+def figures(folder):
 
     params = read_params(folder / "thd.par", required=("fsig", "periods"),
                          optional=("harmonics", "names"), text=("names",))
@@ -38,12 +34,8 @@ def main():
             lines.append(f"thd_dbc_{name} = {result.thd_dbc:.3f}")
         lines.append(f"vpp_{name} = {2 * result.amplitude:.6f}")
         lines.append(f"dc_{name} = {result.dc:.6f}")
-    print("\n".join(lines))
+    return lines
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasError, OSError) as error:
-        print(f"post_thd: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    report("post_thd", figures)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .wave import MeasError
+from .wave import MeasError, check_sweep
 
 MIN_POINTS = 8
 
@@ -24,16 +24,7 @@ def settle(time, values, step_time, window, band=1e-3, end_time=None):
     record's end), and every sample there must lie within the band. The initial value is the
     last sample at or before step_time.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise MeasError("time and values must be one-dimensional and of equal length")
-    if len(time) < MIN_POINTS:
-        raise MeasError(f"{len(time)} points, at least {MIN_POINTS} needed")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasError("time or values hold NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise MeasError("time does not increase")
+    time, values = check_sweep(time, values, ("time", "values"), MIN_POINTS)
     if not (0 < band < 1):
         raise MeasError(f"band must lie between 0 and 1, got {band}")
     if not (window > 0 and math.isfinite(window)):

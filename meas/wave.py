@@ -27,6 +27,26 @@ def _parse_line(path, number, line):
         raise MeasError(f"{path}:{number}: not a numeric line: {line.strip()[:60]!r}") from None
 
 
+def check_sweep(sweep, values, names, min_points, kind=float):
+    """Check a rising sweep and the values along it, and return both as arrays.
+
+    names gives the two words for the messages, such as ("time", "values").
+    """
+    sweep_name, value_name = names
+    sweep = np.asarray(sweep, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if sweep.ndim != 1 or sweep.shape != values.shape:
+        raise MeasError(f"{sweep_name} and {value_name} must be one-dimensional and of equal length")
+    if len(sweep) < min_points:
+        raise MeasError(f"{len(sweep)} points, at least {min_points} needed")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(values))):
+        raise MeasError(f"{sweep_name} or {value_name} hold NaN or infinite values")
+    if np.any(np.diff(sweep) <= 0):
+        number = int(np.argmax(np.diff(sweep) <= 0)) + 1
+        raise MeasError(f"{sweep_name} does not increase at point {number}")
+    return sweep, values
+
+
 def read_table(path, group, names, min_points):
     """Read whitespace columns in groups of `group`, each group led by the same sweep column.
 
