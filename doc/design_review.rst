@@ -1,8 +1,8 @@
 Design review
 =============
 
-We reviewed the plan before any design work, by readings that worked concrete cases by hand and in
-small Python models. Nothing was simulated then. Rows DR1 to DR11 are the findings of that review,
+The plan was reviewed before any design work by readings that worked concrete cases in small
+Python models. Nothing was simulated then. Rows DR1 to DR11 are the findings of that review,
 and rows C1 to C3 are three more cases that a second reading of the plan found. The table keeps
 each finding with its fix, if any, and the test or run that now covers it. Every figure below comes
 from the sign-off run of the schematic at all five corners (``signoff run signoff/cuedrive.toml``)
@@ -59,8 +59,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Row function (transfer bench) at gain 8 at every corner, and dc_loop_db of the loop bench.
      - Open. In the signoff run, schematic, dc_loop_db at gain 8 is 98.6 dB at tt, 100.4 dB at
        ss_cold, 96.5 dB at ff_cold, 79.6 dB at ss_hot and 62.7 dB at ff_hot, so the hot corners
-       miss our 84 dB budget. The gain-8 error is at most 0.064% (ff_hot) at the four corners
-       that ran. At ff_cold the transfer bench found no operating point and gave no value.
+       miss our 84 dB budget. The latest run gave a gain error at all five corners. The worst
+       over gains 1 to 8, 0.036% at ss_hot, is listed in the README's Results table.
    * - DR5
      - At a fixed bias current the thermal noise grows with temperature, so a core that meets
        the dynamic range at 27 C comes close to the 80 dB row at 125 C.

@@ -1,7 +1,7 @@
 from .wave import MeasError, Wave, read_params, read_wrdata
 from .thd import ThdResult, thd
 from .settle import SettleResult, settle
-from .polefit import AcData, PoleFit, RealPolesError, polefit, read_ac
+from .polefit import AcData, PoleFit, polefit, read_ac
 
 __all__ = [
     "MeasError",
@@ -14,7 +14,6 @@ __all__ = [
     "settle",
     "AcData",
     "PoleFit",
-    "RealPolesError",
     "polefit",
     "read_ac",
 ]

@@ -25,18 +25,6 @@ START_ZERO = (1.0, 3.0, 10.0)
 START_EXTRA = (10.0, 40.0)
 
 
-class RealPolesError(MeasError):
-    """The fitted quadratic has real roots, so the loop shows no complex pair.
-
-    poles_mhz lists the quadratic's two roots and the extra pole, in increasing order.
-    """
-
-    def __init__(self, message, poles_mhz, zeta):
-        super().__init__(message)
-        self.poles_mhz = poles_mhz
-        self.zeta = zeta
-
-
 @dataclass
 class PoleFit:
     pair_mhz: float
@@ -141,12 +129,25 @@ def _levenberg_marquardt(theta, s, target, extra, hold=()):
             theta, error, jacobian, cost = trial, trial_error, trial_jacobian, trial_cost
             damping = max(damping / 3, 1e-12)
             if done:
-                break
+                return theta, cost, True
         else:
             damping *= 4
-            if damping > 1e12:
-                break
-    return theta, cost
+            if damping > 1e12:  # no step lowers the cost, so this is a minimum
+                return theta, cost, True
+    return theta, cost, False
+
+
+def _real_pair(a1, a2, extra):
+    """Regroup a quadratic with real roots and the extra pole, the lowest two as the quadratic.
+
+    The model is the same whichever two of the three real poles form the quadratic, and the
+    grouping that the fit ends on depends on its start. The lowest two are taken, so the extra
+    pole stays above them, where it stands for the parasitic poles.
+    """
+    high = (a1 + math.sqrt(max(a1**2 - 4 * a2, 0.0))) / (2 * a2)
+    poles = sorted([1 / (a2 * high), high] + ([extra] if extra is not None else []))
+    a1, a2 = 1 / poles[0] + 1 / poles[1], 1 / (poles[0] * poles[1])
+    return a1, a2, poles[2] if extra is not None else None
 
 
 def _check_input(frequency, loop):
@@ -166,8 +167,11 @@ def polefit(frequency, loop, band=None, extra_pole=True, zero_hz=None, max_rms_d
     An extra real pole stands in for the parasitic poles unless extra_pole is false. The default
     band runs from ten times the dominant pole, taken as the -3 dB point of |T|, to the lower of
     five times the unity-gain frequency and the frequency where |T| falls to -30 dB. A fit that
-    misses the data by more than max_rms_db or max_rms_deg raises MeasError, and one whose
-    quadratic has real roots raises RealPolesError. zero_hz holds the zero at that frequency.
+    does not converge or misses the data by more than max_rms_db or max_rms_deg raises MeasError.
+    zero_hz holds the zero at that frequency.
+
+    A quadratic with real roots is reported like a complex pair, with zeta of 1 or more and the
+    pair frequency at the geometric mean of its two roots.
 
     A zero above the band's top is poorly fixed: there the data show little more than the
     combined phase lead of the zero and the parasitic poles, and the pair frequency moves with
@@ -228,10 +232,13 @@ def polefit(frequency, loop, band=None, extra_pole=True, zero_hz=None, max_rms_d
                  math.log(2 * zeta / pair), -2 * math.log(pair)]
         if extra_pole:
             start.append(math.log(pole))
-        theta, cost = _levenberg_marquardt(np.array(start), s, target, extra_pole, hold)
-        if best is None or cost < best[1]:
-            best = (theta, cost)
-    theta = best[0]
+        fit = _levenberg_marquardt(np.array(start), s, target, extra_pole, hold)
+        if best is None or fit[1] < best[1]:
+            best = fit
+    theta, _, converged = best
+    if not converged:
+        raise MeasError(f"the fit over {low:.3g} to {high:.3g} Hz did not converge within "
+                        f"{ITERATIONS} iterations")
 
     # Errors over the band
     rms_db, rms_deg = _errors(theta, s, target, extra_pole)
@@ -240,16 +247,10 @@ def polefit(frequency, loop, band=None, extra_pole=True, zero_hz=None, max_rms_d
                         f"{low:.3g} to {high:.3g} Hz, more than {max_rms_db:g} dB or {max_rms_deg:g} deg")
 
     gain, dominant_fit, zero, a1, a2 = np.exp(theta[:5])
-    extra_mhz = math.exp(theta[5]) * ugf / 1e6 if extra_pole else None
+    extra = math.exp(theta[5]) if extra_pole else None
+    if a1**2 >= 4 * a2:
+        a1, a2, extra = _real_pair(a1, a2, extra)
     zeta = a1 / (2 * math.sqrt(a2))
-    if zeta >= 1:
-        poles = [float(abs(root)) * ugf / 1e6 for root in np.roots([a2, a1, 1.0])]
-        if extra_pole:
-            poles.append(extra_mhz)
-        poles.sort()
-        listed = ", ".join(f"{pole:.4g}" for pole in poles[:-1]) + f" and {poles[-1]:.4g}"
-        raise RealPolesError(f"no complex pair: the fit gives real poles at {listed} MHz "
-                             f"(zeta {zeta:.3f} for the quadratic)", tuple(poles), zeta)
     if zero_hz is None and zero < 1:
         raise MeasError(f"the fitted zero at {zero * ugf / 1e6:.4g} MHz lies below the unity "
                         f"crossing at {ugf / 1e6:.4g} MHz, so it follows a low-frequency feature "
@@ -260,7 +261,7 @@ def polefit(frequency, loop, band=None, extra_pole=True, zero_hz=None, max_rms_d
         zeta=zeta,
         zero_mhz=zero * ugf / 1e6,
         dominant_hz=dominant_fit * ugf,
-        extra_pole_mhz=extra_mhz,
+        extra_pole_mhz=extra * ugf / 1e6 if extra_pole else None,
         dc_gain_db=20 * math.log10(gain),
         ugf_mhz=ugf / 1e6,
         band_hz=(low, high),

@@ -1,3 +1,4 @@
+import importlib
 import math
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from postrun import run_post  # noqa: E402
-from meas import MeasError, RealPolesError, polefit, read_ac  # noqa: E402
+from meas import MeasError, polefit, read_ac  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FREQUENCY = np.logspace(-1, 9, 401)  # as the loop bench sweeps
@@ -28,7 +29,6 @@ def loop_gain(frequency, dc_db=116.0, dominant=6.0, pair=12e6, zeta=0.6, zero=18
     if far:
         value = value / (1 + s / (2 * math.pi * far))
     return value
-
 
 
 # FIT
@@ -57,12 +57,33 @@ def test_held_zero():
     assert fit.pair_mhz == pytest.approx(12.0, rel=0.01)
 
 
-def test_real_poles_reported():
-    with pytest.raises(RealPolesError, match="no complex pair: the fit gives real poles") as caught:
-        polefit(FREQUENCY, loop_gain(FREQUENCY, real=(8e6, 30e6)))
-    assert caught.value.zeta >= 1
-    for pole in (8.0, 30.0):
-        assert min(abs(found / pole - 1) for found in caught.value.poles_mhz) < 0.05
+@pytest.mark.parametrize("zeta", [1.5, 2.5])
+def test_real_pair_damping(zeta):
+    fit = polefit(FREQUENCY, loop_gain(FREQUENCY, zeta=zeta))
+    assert fit.zeta == pytest.approx(zeta, abs=0.03)
+    assert fit.pair_mhz == pytest.approx(12.0, rel=0.03)
+    assert fit.zero_mhz == pytest.approx(18.0, rel=0.05)
+    assert fit.extra_pole_mhz == pytest.approx(200.0, rel=0.05)
+    assert fit.rms_db < 0.01 and fit.rms_deg < 0.05
+
+
+# Real poles at 8 and 30 MHz give zeta 38 / (2 sqrt(240)) and a pair at sqrt(240) MHz
+@pytest.mark.parametrize("real, far, extra", [
+    ((8e6, 30e6), 60e6, 60.0),
+    ((8e6, 60e6), 30e6, 60.0),
+    ((30e6, 8e6), 200e6, 200.0),
+])
+def test_real_pair_is_the_lowest_two(real, far, extra):
+    fit = polefit(FREQUENCY, loop_gain(FREQUENCY, real=real, far=far))
+    assert fit.zeta == pytest.approx(38 / (2 * math.sqrt(240)), abs=0.02)
+    assert fit.pair_mhz == pytest.approx(math.sqrt(240), rel=0.03)
+    assert fit.extra_pole_mhz == pytest.approx(extra, rel=0.05)
+
+
+def test_no_convergence_fails(monkeypatch):
+    monkeypatch.setattr(importlib.import_module("meas.polefit"), "ITERATIONS", 3)
+    with pytest.raises(MeasError, match="did not converge within 3 iterations"):
+        polefit(FREQUENCY, loop_gain(FREQUENCY))
 
 
 def test_model_mismatch_fails():
@@ -108,6 +129,15 @@ def test_post_loop():
     assert done.returncode == 0, done.stderr
     assert figures["pair_mhz"] == pytest.approx(12.0, rel=0.03)
     assert figures["pair_zeta"] == pytest.approx(0.6, abs=0.03)
+    assert figures["zero_mhz"] == pytest.approx(18.0, rel=0.05)
+    assert figures["fit_rms_db"] < 0.01
+
+
+def test_post_loop_real_pair():
+    done, figures = run_post("post_loop.py", CASES / "loop_real_pair")
+    assert done.returncode == 0, done.stderr
+    assert figures["pair_zeta"] == pytest.approx(1.5, abs=0.03)
+    assert figures["pair_mhz"] == pytest.approx(12.0, rel=0.03)
     assert figures["zero_mhz"] == pytest.approx(18.0, rel=0.05)
     assert figures["fit_rms_db"] < 0.01
 

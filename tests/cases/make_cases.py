@@ -23,6 +23,7 @@ TAU_SLOW, TAU_FAST = 100e-9, 50e-9
 
 # LOOP CASES
 LOOP = {"dc_db": 116.0, "dominant": 6.0, "pair": 12e6, "zeta": 0.6, "zero": 18e6, "far": 200e6}
+LOOP_REAL = dict(LOOP, zeta=1.5)  # real poles at 4.58 and 31.4 MHz
 LOOP_DECADES = (-1, 9)
 LOOP_PER_DECADE = 40
 LOOP_TRUNCATED_TOP = 1e6  # below the unity crossing
@@ -82,16 +83,16 @@ def write_step(folder, taus):
     (folder / "step.par").write_text(f"# {NOTE}\nsteps = {steps}\nwindow = 1e-6\n")
 
 
-def loop_gain(frequency):
+def loop_gain(spec, frequency):
     s = 2j * math.pi * frequency
-    w0 = 2 * math.pi * LOOP["pair"]
-    quadratic = 1 + 2 * LOOP["zeta"] * s / w0 + (s / w0) ** 2
-    numerator = 10 ** (LOOP["dc_db"] / 20) * (1 + s / (2 * math.pi * LOOP["zero"]))
-    return numerator / ((1 + s / (2 * math.pi * LOOP["dominant"])) * quadratic
-                        * (1 + s / (2 * math.pi * LOOP["far"])))
+    w0 = 2 * math.pi * spec["pair"]
+    quadratic = 1 + 2 * spec["zeta"] * s / w0 + (s / w0) ** 2
+    numerator = 10 ** (spec["dc_db"] / 20) * (1 + s / (2 * math.pi * spec["zero"]))
+    return numerator / ((1 + s / (2 * math.pi * spec["dominant"])) * quadratic
+                        * (1 + s / (2 * math.pi * spec["far"])))
 
 
-def write_loop(folder, top=None, garble_row=None):
+def write_loop(folder, spec=LOOP, top=None, garble_row=None):
     """Frequency, real and imaginary columns, as ngspice's wrdata writes a complex vector."""
     folder = HERE / folder
     folder.mkdir(exist_ok=True)
@@ -101,7 +102,7 @@ def write_loop(folder, top=None, garble_row=None):
         frequency = 10 ** (low + index / LOOP_PER_DECADE)
         if top is not None and frequency > top:
             break
-        value = loop_gain(frequency)
+        value = loop_gain(spec, frequency)
         lines.append("".join(f"{number: .10e} " for number in (frequency, value.real, value.imag)) + "\n")
     if garble_row is not None:
         lines[garble_row] = " 1.0000000000e+03 Warning: vector truncated\n"
@@ -116,6 +117,7 @@ def main():
     write_step("step_slow_rise", (TAU_SLOW, TAU_FAST))
     write_step("step_slow_fall", (TAU_FAST, TAU_SLOW))
     write_loop("loop_pair")
+    write_loop("loop_real_pair", LOOP_REAL)
     write_loop("loop_truncated", top=LOOP_TRUNCATED_TOP)
     write_loop("loop_garbled", garble_row=160)
 

@@ -33,24 +33,24 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
 
 ## Design failures
 
-- **Tail against the sinks.** We first sized the tail 4:1 against the vbp diode, so it carried
+- **Tail against the sinks.** The tail was first sized 4:1 against the vbp diode, so it carried
   20 uA while the sinks took 17 uA. The folding nodes rose to vdd and the loop could not close.
   The tail is now 1:1 with the diode.
 - **Weak current buffer.** M7 and M8 at W 24 / L 2 um ran in moderate inversion, so Gmc was only
   2.1 Gm1. At W 48 / L 1 um gm8 is 172 uS at tt, which is 3.4 Gm1.
 - **Low gain margin.** The first closed loop had 85 deg of phase margin but only 9.6 dB of gain
   margin at tt and 100 pF. The complex pole pair peaked near 17 MHz, because Cp1 (about 0.15 pF)
-  was far below the Butterworth value for the output stage's fT. We added 0.25 pF of cap_cmim
-  from V1 to vdd and shortened the mirror to L 2 um to raise its doublet. The same point then
-  gave 67 deg and 15 dB.
+  was far below the Butterworth value for the output stage's fT. A 0.25 pF cap_cmim was added
+  from V1 to vdd, and the mirror was shortened to L 2 um to raise its doublet. The same point
+  then gave 67 deg and 15 dB.
 - **Overload without a clamp.** A 20 us overload at gain 8 drove V1 to 0.14 V and 3.25 V. Cb
   pushed M10's gate to -0.4 V, where the drain junction of the hold switch conducts, and the
   supply current stayed at 1.18 mA and 332 uA afterwards for seconds. The V1 clamp fixes this.
 - **Resistor-set clamp.** The first clamp set its thresholds with resistors carrying the
   difference of PMOS and short-channel NMOS currents. At ff_cold the upper threshold fell to
   0.19 V, the clamp loaded V1 with 144 nA in normal operation, and the ff_cold run showed 2.7%
-  gain error, -48 dBc THD and 73.7 dB dynamic range. We replaced it by a PMOS diode each
-  way between V1 and the replica node r1.
+  gain error, -48 dBc THD and 73.7 dB dynamic range. A PMOS diode each way between V1 and the
+  replica node r1 replaced it.
 - **Two-diode pseudo-resistors.** With two diodes each way, the clamped excursion of 0.65 V made
   them leak about 0.4 nA at 125 C, and the supply current was still 2.3% high 40 us after an
   overload at ss_hot. Three diodes each way bring it inside the 1% band.
@@ -77,7 +77,7 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
   at 125 pF has the lower margin, so the script's margin loop covers both fast corners.
 - **THD floor.** The THD measurement's floor on the ladder alone is -124.7 dBc (HD2), set by the
   rppd's own voltage coefficient and not by the simulator, since ideal resistors give -217 dBc.
-  We read it from single-corner runs of benches/thd_floor.sp, the bench of row thd_floor.
+  The figure comes from single-corner runs of benches/thd_floor.sp, the bench of row thd_floor.
 
 ## Simulator and co-simulation notes
 
@@ -113,4 +113,4 @@ schematic also shows three gaps, which the review table carries under DR4, C1 an
   current ends 22 to 25% low (signoff run, schematic). Clamp conduction should hold off the end
   of hold. Both fixes change the architecture and wait for their review.
 
-The review cases and the run that covers each are in design_review.rst.
+The review cases and the run that covers each are in the design review table.

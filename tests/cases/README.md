@@ -12,5 +12,6 @@ has no room for a comment line, so this note marks them as generated.
 | step_slow_rise | 0.8 V to 1.8 V with tau 100 ns, back with tau 50 ns |
 | step_slow_fall | 0.8 V to 1.8 V with tau 50 ns, back with tau 100 ns |
 | loop_pair | loop gain of 116 dB with the dominant pole at 6 Hz, a pair at 12 MHz with zeta 0.6, a zero at 18 MHz and a pole at 200 MHz; 0.1 Hz to 1 GHz, 40 points a decade |
-| loop_truncated | the same, cut at 1 MHz, below the unity crossing |
-| loop_garbled | the same, with a text line in the data |
+| loop_real_pair | the same with zeta 1.5, which puts real poles at 4.58 and 31.4 MHz |
+| loop_truncated | the same as loop_pair, cut at 1 MHz, below the unity crossing |
+| loop_garbled | the same as loop_pair, with a text line in the data |
