@@ -1,14 +1,17 @@
-// Gain select, hold timer and code check for the cuedrive driver.
+// Gain select, hold timer, Cb refresh phases and code check for the cuedrive driver.
 `timescale 1ns / 1ps
 
 module cuedrive_ctrl #(
-    parameter int HOLD_CYCLES = 512  // 10.24 us at 50 MHz, at least 500
+    parameter int HOLD_CYCLES = 512,  // 10.24 us at 50 MHz, at least 500
+    parameter int REFRESH_DIV = 32    // refresh period after hold in clocks, at least 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [3:0] gain_i,
     output logic [3:0] sel_o,
-    output logic       hold_o,
+    output logic       phi_v1_o,   // share, Cs top plate to V1
+    output logic       phi_g10_o,  // share, Cs bottom plate to g10
+    output logic       phi_pre_o,  // precharge, Cs from rt to vbo
     output logic       err_o,
     output logic       ready_o
 );
@@ -16,6 +19,10 @@ module cuedrive_ctrl #(
   localparam int COUNT_BITS = $clog2(HOLD_CYCLES);
   localparam logic [COUNT_BITS-1:0] HOLD_LAST = COUNT_BITS'(HOLD_CYCLES - 1);
   localparam logic [3:0] GAIN_ONE = 4'b0001;
+
+  if (REFRESH_DIV < 5) begin : g_refresh_div_check
+    $error("cuedrive_ctrl: REFRESH_DIV must be at least 5");
+  end
 
   // RESET RELEASE
   // Reset asserts at once and releases on a clock edge, so no flop sees it leave near an edge.
@@ -73,18 +80,53 @@ module cuedrive_ctrl #(
 
   // HOLD TIMER
   logic [COUNT_BITS-1:0] hold_count;
+  logic                  hold;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       hold_count <= '0;
-      hold_o     <= 1'b1;
+      hold       <= 1'b1;
       ready_o    <= 1'b0;
-    end else if (hold_o) begin
+    end else if (hold) begin
       hold_count <= hold_count + 1'b1;
       if (hold_count == HOLD_LAST) begin
-        hold_o  <= 1'b0;
+        hold    <= 1'b0;
         ready_o <= 1'b1;
       end
+    end
+
+  // REFRESH PHASES
+  // Five clocks is the shortest period with a clock between precharge and share on both sides and
+  // the g10 side ending a clock before the V1 side. Hold runs the refresh at that period.
+  localparam int PHASE_BITS = $clog2(REFRESH_DIV);
+  localparam logic [PHASE_BITS-1:0] PHASE_PRE = '0;
+  localparam logic [PHASE_BITS-1:0] PHASE_SHARE = PHASE_BITS'(2);
+  localparam logic [PHASE_BITS-1:0] PHASE_V1_LAST = PHASE_BITS'(3);
+  localparam logic [PHASE_BITS-1:0] FAST_LAST = PHASE_BITS'(4);
+  localparam logic [PHASE_BITS-1:0] SLOW_LAST = PHASE_BITS'(REFRESH_DIV - 1);
+
+  logic [PHASE_BITS-1:0] phase_count;
+  logic [PHASE_BITS-1:0] phase_next;
+  logic                  fast;
+
+  assign phase_next = phase_count == (fast ? FAST_LAST : SLOW_LAST) ? '0 : phase_count + 1'b1;
+
+  // The period length is taken from hold only as a period starts, so the end of hold never cuts a
+  // phase short or stretches one. The g10 switch opens a clock before the V1 switch, so the charge
+  // that the V1 switch releases as it opens cannot reach g10.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      phase_count <= FAST_LAST;  // the first clock starts a period
+      fast        <= 1'b1;
+      phi_pre_o   <= 1'b0;
+      phi_v1_o    <= 1'b0;
+      phi_g10_o   <= 1'b0;
+    end else begin
+      phase_count <= phase_next;
+      phi_pre_o   <= phase_next == PHASE_PRE;
+      phi_v1_o    <= phase_next == PHASE_SHARE || phase_next == PHASE_V1_LAST;
+      phi_g10_o   <= phase_next == PHASE_SHARE;
+      if (phase_next == PHASE_PRE) fast <= hold;
     end
 
 endmodule

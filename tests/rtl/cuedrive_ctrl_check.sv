@@ -1,17 +1,25 @@
 // Self-checking Icarus test of the cuedrive control logic.
 `timescale 1ns / 1ps
 
-module cuedrive_ctrl_check;
+module cuedrive_ctrl_check #(
+    parameter int SHORT_DIV = 8  // REFRESH_DIV of the second instance
+);
 
   localparam int HOLD_CYCLES = 512;
+  localparam int REFRESH_DIV = 32;  // default of cuedrive_ctrl
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic [3:0] gain_i = 4'b0001;
   logic [3:0] sel_o;
-  logic       hold_o;
+  logic       phi_v1_o;
+  logic       phi_g10_o;
+  logic       phi_pre_o;
   logic       err_o;
   logic       ready_o;
+  logic       short_v1;
+  logic       short_g10;
+  logic       short_pre;
 
   int failures = 0;
   int hold_cycles = 0;
@@ -19,15 +27,52 @@ module cuedrive_ctrl_check;
   logic [3:0] illegal[4] = '{4'b0000, 4'b0011, 4'b1111, 4'b1010};
   int sel_changes = 0;
   int err_cycles = 0;
+  int wait_cycles = 0;
 
+  // DEVICES UNDER TEST
   cuedrive_ctrl #(.HOLD_CYCLES(HOLD_CYCLES)) dut (
       .clk(clk),
       .rst_n(rst_n),
       .gain_i(gain_i),
       .sel_o(sel_o),
-      .hold_o(hold_o),
+      .phi_v1_o(phi_v1_o),
+      .phi_g10_o(phi_g10_o),
+      .phi_pre_o(phi_pre_o),
       .err_o(err_o),
       .ready_o(ready_o)
+  );
+
+  cuedrive_ctrl #(
+      .HOLD_CYCLES(HOLD_CYCLES),
+      .REFRESH_DIV(SHORT_DIV)
+  ) short_dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .gain_i(gain_i),
+      .sel_o(),
+      .phi_v1_o(short_v1),
+      .phi_g10_o(short_g10),
+      .phi_pre_o(short_pre),
+      .err_o(),
+      .ready_o()
+  );
+
+  cuedrive_ctrl_phase_check #(.REFRESH_DIV(REFRESH_DIV)) phases (
+      .clk(clk),
+      .rst_n(rst_n),
+      .hold(dut.hold),
+      .phi_v1(phi_v1_o),
+      .phi_g10(phi_g10_o),
+      .phi_pre(phi_pre_o)
+  );
+
+  cuedrive_ctrl_phase_check #(.REFRESH_DIV(SHORT_DIV)) short_phases (
+      .clk(clk),
+      .rst_n(rst_n),
+      .hold(short_dut.hold),
+      .phi_v1(short_v1),
+      .phi_g10(short_g10),
+      .phi_pre(short_pre)
   );
 
   always #10 clk = !clk;  // 50 MHz
@@ -35,7 +80,7 @@ module cuedrive_ctrl_check;
   task automatic check(input logic condition, input string what);
     if (condition !== 1'b1) begin
       failures++;
-      $display("FAIL at %0t ns: %s (sel %b hold %b err %b ready %b)", $time, what, sel_o, hold_o,
+      $display("FAIL at %0t ns: %s (sel %b hold %b err %b ready %b)", $time, what, sel_o, dut.hold,
                err_o, ready_o);
     end
   endtask
@@ -77,27 +122,32 @@ module cuedrive_ctrl_check;
   endtask
 
   initial begin
+    $timeformat(-9, 0, "", 0);  // %t in ns
+
     // RESET
     rst_n = 1'b0;
     #5;
-    check(sel_o === 4'b0001 && hold_o === 1'b1 && err_o === 1'b0 && ready_o === 1'b0,
+    check(sel_o === 4'b0001 && dut.hold === 1'b1 && err_o === 1'b0 && ready_o === 1'b0,
           "reset values before the first clock");
+    check({phi_v1_o, phi_g10_o, phi_pre_o, short_v1, short_g10, short_pre} === 6'b0,
+          "phases low before the first clock");
     cycles(4);
 
     // HOLD AFTER RELEASE
     begin
       @(negedge clk) rst_n = 1'b1;
-      while (hold_o === 1'b1 && hold_cycles < 2 * HOLD_CYCLES) begin
+      while (dut.hold === 1'b1 && hold_cycles < 2 * HOLD_CYCLES) begin
         @(negedge clk);
         hold_cycles++;
-        if (hold_o === 1'b1) check(ready_o === 1'b0, "ready while hold");
+        if (dut.hold === 1'b1) check(ready_o === 1'b0, "ready while hold");
       end
       check(hold_cycles >= 500, "hold shorter than 10 us at 50 MHz");
       check(hold_cycles < 2 * HOLD_CYCLES, "hold never ends");
-      check(ready_o === 1'b1 && hold_o === 1'b0, "ready after hold");
+      check(ready_o === 1'b1 && dut.hold === 1'b0, "ready after hold");
       $display("hold cycles = %0d", hold_cycles);
     end
-    check((^{sel_o, hold_o, err_o, ready_o}) !== 1'bx, "outputs unknown after reset");
+    check((^{sel_o, phi_v1_o, phi_g10_o, phi_pre_o, err_o, ready_o}) !== 1'bx,
+          "outputs unknown after reset");
     expect_gain(4'b0001, "gain 1 after reset");
 
     // LEGAL CHANGES
@@ -159,20 +209,137 @@ module cuedrive_ctrl_check;
     end
 
     // ASYNCHRONOUS RESET
-    @(posedge clk);
-    #5 rst_n = 1'b0;
+    // Reset arrives between clock edges while a share phase is high, in the middle of a period.
+    while (phi_v1_o !== 1'b1 && wait_cycles < 2 * REFRESH_DIV) begin
+      @(posedge clk) #1;
+      wait_cycles++;
+    end
+    check(phi_v1_o === 1'b1, "no share phase before the second reset");
+    #4 rst_n = 1'b0;
     #1;
-    check(sel_o === 4'b0001 && hold_o === 1'b1 && err_o === 1'b0 && ready_o === 1'b0,
+    check(sel_o === 4'b0001 && dut.hold === 1'b1 && err_o === 1'b0 && ready_o === 1'b0,
           "reset values between clock edges");
+    check({phi_v1_o, phi_g10_o, phi_pre_o, short_v1, short_g10, short_pre} === 6'b0,
+          "phases low between clock edges in reset");
     cycles(3);
     @(negedge clk) rst_n = 1'b1;
     cycles(HOLD_CYCLES + 4);
-    check(ready_o === 1'b1 && hold_o === 1'b0, "ready after a second reset");
+    check(ready_o === 1'b1 && dut.hold === 1'b0, "ready after a second reset");
     expect_gain(4'b0010, "gain held at the pins after a second reset");
+
+    // REFRESH AFTER HOLD
+    // Two holds give about HOLD_CYCLES / 5 fast periods each.
+    cycles(12 * (SHORT_DIV > REFRESH_DIV ? SHORT_DIV : REFRESH_DIV));
+    check(phases.fast_periods >= 2 * (HOLD_CYCLES / 5 - 1), "too few fast periods");
+    check(phases.slow_periods >= 10, "too few periods after hold");
+    check(short_phases.fast_periods >= 2 * (HOLD_CYCLES / 5 - 1), "too few fast periods, short");
+    check(short_phases.slow_periods >= 10, "too few periods after hold, short");
+    $display("periods = %0d fast %0d slow (REFRESH_DIV %0d), %0d fast %0d slow (REFRESH_DIV %0d)",
+             phases.fast_periods, phases.slow_periods, REFRESH_DIV, short_phases.fast_periods,
+             short_phases.slow_periods, SHORT_DIV);
+    failures += phases.failures + short_phases.failures;
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "cuedrive_ctrl check failed");
     $finish;
+  end
+
+endmodule
+
+// Phase schedule monitor for one instance of the cuedrive control logic.
+module cuedrive_ctrl_phase_check #(
+    parameter int REFRESH_DIV = 32
+) (
+    input logic clk,
+    input logic rst_n,
+    input logic hold,
+    input logic phi_v1,
+    input logic phi_g10,
+    input logic phi_pre
+);
+
+  localparam int FAST_PERIOD = 5;
+
+  int failures = 0;
+  int fast_periods = 0;
+  int slow_periods = 0;
+
+  task automatic check(input logic condition, input string what);
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("FAIL at %0t ns: %s (REFRESH_DIV %0d, v1 %b g10 %b pre %b hold %b)", $time, what,
+               REFRESH_DIV, phi_v1, phi_g10, phi_pre, hold);
+    end
+  endtask
+
+  // RESET
+  always @(negedge rst_n) begin
+    #1;
+    check({phi_v1, phi_g10, phi_pre} === 3'b000, "phase high just after reset asserts");
+  end
+
+  // SCHEDULE
+  // A period runs from one rise of phi_pre to the next. Its length follows hold just before the
+  // clock edge that starts it, so the period in which hold ends may still be a fast one.
+  logic v1_before = 1'b0;
+  logic g10_before = 1'b0;
+  logic g10_two_before = 1'b0;
+  logic pre_before = 1'b0;
+  logic hold_before = 1'b1;
+  logic fast = 1'b1;
+  int   v1_width = 0;
+  int   clocks = 0;
+  int   period = 0;  // expected length of the running period, 0 before the first one
+
+  always @(posedge clk) begin
+    #1;
+    if (!rst_n) begin
+      check({phi_v1, phi_g10, phi_pre} === 3'b000, "phase high in reset");
+      v1_width = 0;
+      period   = 0;
+    end else begin
+      check((^{phi_v1, phi_g10, phi_pre}) !== 1'bx, "phase unknown");
+
+      // Overlap and gaps
+      check(!(phi_pre && (phi_v1 || phi_g10)), "precharge overlaps a share phase");
+      check(!(phi_pre && (v1_before || g10_before)), "no clock from share to precharge");
+      check(!((phi_v1 || phi_g10) && pre_before), "no clock from precharge to share");
+
+      // Bottom-plate order
+      check(!phi_g10 || phi_v1, "g10 phase without the V1 phase");
+      if (v1_before && !phi_v1)
+        check(!g10_before && g10_two_before, "g10 phase does not end a clock before the V1 phase");
+
+      // Widths
+      check(!(phi_pre && pre_before), "precharge longer than one clock");
+      if (phi_v1) v1_width++;
+      if (v1_before && !phi_v1) begin
+        check(v1_width == 2, "V1 phase not two clocks");
+        v1_width = 0;
+      end
+
+      // Period
+      clocks++;
+      if (phi_pre && !pre_before) begin
+        if (period != 0) begin
+          check(clocks == period, $sformatf("period of %0d clocks, not %0d", clocks, period));
+          if (fast) fast_periods++;
+          else slow_periods++;
+        end
+        fast   = hold_before;
+        period = fast ? FAST_PERIOD : REFRESH_DIV;
+        clocks = 0;
+      end else if (period != 0 && clocks >= period) begin
+        check(1'b0, $sformatf("no precharge %0d clocks after the last", period));
+        period = 0;
+      end
+    end
+
+    g10_two_before = g10_before;
+    v1_before      = phi_v1;
+    g10_before     = phi_g10;
+    pre_before     = phi_pre;
+    hold_before    = hold;
   end
 
 endmodule
