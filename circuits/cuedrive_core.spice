@@ -1,8 +1,8 @@
 * cuedrive_core
-.subckt cuedrive_core vdd vss inp inn out vbp vbpc vbnc vbn vbo hold
+.subckt cuedrive_core vdd vss inp inn out vbp vbpc vbnc vbn vbo phv1b phg10 phpre phpreb
 
 * INPUT PAIR
-XM0 tail vbp vdd vdd sg13_hv_pmos w=5u l=2u               ; 5 uA tail, 1:1 with the vbp diode
+XM0 tail vbp vdd vdd sg13_hv_pmos w=5u l=2u               ; 5 uA tail, twice the vbp diode
 XM1 f1 inn tail tail sg13_hv_pmos w=40u l=1u ng=8         ; gm/ID about 20 for Gm1, W L of 40 um2 for offset
 XM2 f2 inp tail tail sg13_hv_pmos w=40u l=1u ng=8
 
@@ -25,13 +25,14 @@ XM4C v1 vbpc m4 vdd sg13_hv_pmos w=8u l=1u ng=2
 
 * CLASS-AB OUTPUT
 XM9 out v1 vdd vdd sg13_hv_pmos w=35u l=0.5u ng=7         ; short for fT, carries what M10 sets
-XM10 out g10 vss vss sg13_hv_nmos w=28u l=0.5u ng=4       ; 7:1 copy of the vbo diode sets Iq
+XM10 out g10 vss vss sg13_hv_nmos w=20u l=0.5u ng=4       ; 20 vbo units, about 28 uA
 XCB v1 g10 cap_cmim w=30u l=30u                           ; level shift, 1.35 pF against Cgs10
-XCP1 vdd v1 cap_cmim w=13u l=13u                          ; 0.25 pF lowers the output stage's fT to the Butterworth ratio
+XCP1 vdd v1 cap_cmim w=10u l=10u                          ; 0.25 pF lowers the output stage's fT to the Butterworth ratio
 
 * PSEUDO-RESISTORS
 * Three diodes in each direction, so that a clamped V1 excursion of 0.65 V puts little more
-* than 0.2 V on each and Cb loses under 1 mV in 20 us at 125 C.
+* than 0.2 V on each and Cb loses under 1 mV in 20 us at 125 C. They carry g10 only while the
+* refresh clock is stopped.
 XMR1 g10 g10 pr1 pr1 sg13_hv_pmos w=0.5u l=2u
 XMR2 pr1 pr1 pr2 pr2 sg13_hv_pmos w=0.5u l=2u
 XMR3 pr2 pr2 vbo vbo sg13_hv_pmos w=0.5u l=2u
@@ -42,13 +43,27 @@ XMR6 pr4 pr4 g10 g10 sg13_hv_pmos w=0.5u l=2u
 * V1 CLAMP
 * r1 copies V1 at the quiescent point. A PMOS diode each way between them conducts once V1
 * leaves r1 by about a threshold, so that Cb never moves M10's gate far enough to discharge
-* through the pseudo-resistors. r1 carries about 9 uA, more than the first stage can push.
-XM9R r1 r1 vdd vdd sg13_hv_pmos w=5u l=0.5u               ; one M9 finger at the quiescent density
-XMCN r1 vbo vss vss sg13_hv_nmos w=4u l=0.5u               ; one vbo unit, about 9 uA at 2.5 V of drain
+* through the pseudo-resistors. r1 carries about 8 uA, more than the 5 uA the first stage can push.
+XM9R r1 r1 vdd vdd sg13_hv_pmos w=5u l=0.5u               ; one M9 finger
+XMCN r1 vbo vss vss sg13_hv_nmos w=4u l=0.5u               ; four vbo units, about 8 uA at 2.5 V of drain
 XMCU r1 r1 v1 v1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 high, own well
 XMCL v1 v1 r1 r1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 low, own well
 
-* HOLD SWITCH
-XMH g10 hold hh vss sg13_hv_nmos w=1u l=0.45u               ; a few kOhm, small against XRH
-XRH hh vbo vss rhigh w=0.5u l=110u                        ; 300 kOhm lets g10 follow Cb at crossover
+* REFRESH TARGET
+* rt is V1's quiescent level: M9 and M10 scaled down 20 times, with the NMOS drain held near out
+* by the cascode. The clamp's overload current never reaches it.
+XMT9 rt rt vdd vdd sg13_hv_pmos w=2.4u l=0.5u              ; M9 over 15, for its short drain
+XMTC rt rt rtc vss sg13_hv_nmos w=1u l=0.5u                ; rtc about 1.5 V, near out
+XMT10 rtc vbo vss vss sg13_hv_nmos w=1u l=0.5u             ; one vbo unit, M10 over 20
+
+* CB REFRESH
+* Cs takes rt - vbo on the precharge phase and is shared across Cb on the other, so Cb settles
+* with tau = Cb/(f_ref Cs), 10 clk/5 periods in hold and 6 us at 1.56 MHz. Minimum switches keep
+* the injected charge near 0.2 fC, under 2 mV on Cs. The g10 side opens a clock before the V1
+* side, so its charge stays off g10.
+XCS cst csb cap_cmim w=10u l=10u                          ; 0.15 pF, Cb/9
+XSV1 v1 phv1b cst vdd sg13_hv_pmos w=0.3u l=0.4u          ; V1 side
+XSRT rt phpreb cst vdd sg13_hv_pmos w=0.3u l=0.4u         ; rt side
+XSG10 g10 phg10 csb vss sg13_hv_nmos w=0.3u l=0.45u       ; g10 side
+XSBO vbo phpre csb vss sg13_hv_nmos w=0.3u l=0.45u        ; vbo side
 .ends cuedrive_core
