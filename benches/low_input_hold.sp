@@ -1,61 +1,63 @@
 cuedrive power-up with the input held at 0 V through hold, gain 1
+* The sensor holds inp at 0 V through hold, so V1 rests at its clamp while the refresh runs at its
+* hold rate, then inp moves to mid-scale 5 us after hold ends.
+.param vdd_final={vdd}
+.param fclk=25meg run_div=32 ref_start=0 hold_periods=50 edge=1n
+.param t_low_end={ref_start + 5*hold_periods/fclk + 5u} t_ramp=2u
+.param t_check={t_low_end+t_ramp+35u} window={2*run_div/fclk}
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
-.option method=gear reltol=1e-4
+.include refresh_phases.inc
+.include reference_driver.inc
+.option method=gear reltol=1e-3
 
-* SUPPLIES
+* SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-
-* REFERENCES
 Vmid mid_src 0 1.3
 Rmid mid_src vmid 10
 Ibias 0 ibias 5u
 Ribias ibias 0 10meg
 
 * INPUT
-* The sensor holds inp at 0 V through hold, then moves to mid-scale 5 us after hold ends.
-Vin in_src 0 dc 1.3 pwl(0 0 15u 0 17u 1.3)
+Vin in_src 0 pwl(0 0 {t_low_end} 0 {t_low_end+t_ramp} 1.3)
 Rin in_src inp 1k
+Vinref ref_in 0 1.3
 
-* GAIN AND HOLD PINS
-Vsel1 s1 0 {vddd}
-Vsel2 s2 0 0
-Vsel4 s4 0 0
-Vsel8 s8 0 0
-Rsel1 s1 sel1 1k
-Rsel2 s2 sel2 1k
-Rsel4 s4 sel4 1k
-Rsel8 s8 sel8 1k
-Vhold sh 0 dc {vddd} pwl(0 {vddd} 10u {vddd} 10.001u 0)
-Rhold sh hold 1k
+* GAIN PINS
+Rsel1 vddd sel1 1k
+Rsel2 0 sel2 1k
+Rsel4 0 sel4 1k
+Rsel8 0 sel8 1k
 
 * DRIVER
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
-.nodeset v(out)=1.3
+.nodeset v(out)=0
 
 * OPERATING-POINT FIXTURE
-* The pseudo-resistors' diode midpoints rest on up to 1e16 Ohm cold, which no DC solution finds by
-* itself. The inductors tie them to vbo at DC and stay above 1e12 Ohm over the record.
+* M10's gate and the pseudo-resistors' diode midpoints rest on up to 1e16 Ohm cold, which no DC
+* solution finds by itself. The inductors tie them to vbo at DC and stay above 1e12 Ohm over the record.
+Lfix xdut.xopen.xcore.g10 xdut.xopen.vbo 1e9
 Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e9
 Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e9
 Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e9
 Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 
-* The reference is the operating point at the final conditions with hold high, where M10's
-* gate sits at vbo as a fresh hold would leave it.
+.csparam t_check={t_check} window={window}
+
+* Both currents are averaged over two whole refresh periods centred 35 us after inp settles.
 .control
 set num_threads=1
-op
-let idd_op = -i(vdd)
-set idd_held = $&idd_op
-tran 10n 60u 0 20n
-let idd_ref = $idd_held
-meas tran idd_avg avg i(vdd) from=50u to=60u
-let idd_shift_pct = 100*abs(-idd_avg/idd_ref - 1)
-let idd_ref_ua = 1e6*idd_ref
-let idd_after_ua = -1e6*idd_avg
+save i(vdd) i(vddref) v(out) v(outref)
+let t_stop = t_check + window/2
+tran 20n $&t_stop
+let t_from = t_check - window/2
+meas tran idd_after avg i(vdd) from=$&t_from to=$&t_stop
+meas tran idd_ref avg i(vddref) from=$&t_from to=$&t_stop
+let idd_shift_pct = 100*abs(idd_after/idd_ref - 1)
+let idd_ref_ua = -1e6*idd_ref
+let idd_after_ua = -1e6*idd_after
 echo "idd_ref_ua = $&idd_ref_ua"
 echo "idd_after_ua = $&idd_after_ua"
 echo "idd_shift_pct = $&idd_shift_pct"

@@ -3,11 +3,11 @@
 
 * REFERENCE
 XMB0 ibias ibias vss vss sg13_hv_nmos w=4u l=1u           ; takes the 5 uA reference
-XMB1 vbp ibias vss vss sg13_hv_nmos w=2u l=1u             ; 2.5 uA
+XMB1 vbp ibias vss vss sg13_hv_nmos w=0.8u l=1u           ; 1.25 uA nominal, 1.6 uA with its long drain
 XMB2 vbpc ibias vss vss sg13_hv_nmos w=0.5u l=1u          ; 0.6 uA
 
 * PMOS SOURCES
-XMB3 vbp vbp vdd vdd sg13_hv_pmos w=2.5u l=2u             ; vbp diode, the tail copies it 2:1
+XMB3 vbp vbp vdd vdd sg13_hv_pmos w=1.25u l=2u            ; vbp diode, the tail copies it 4:1
 XMB4 vbnc vbp vdd vdd sg13_hv_pmos w=1.25u l=2u            ; 1.25 uA
 XMB5 vbo vbp vdd vdd sg13_hv_pmos w=1.25u l=2u             ; 1.25 uA
 

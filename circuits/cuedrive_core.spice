@@ -2,7 +2,7 @@
 .subckt cuedrive_core vdd vss inp inn out vbp vbpc vbnc vbn vbo phv1b phg10 phpre phpreb
 
 * INPUT PAIR
-XM0 tail vbp vdd vdd sg13_hv_pmos w=5u l=2u               ; 5 uA tail, twice the vbp diode
+XM0 tail vbp vdd vdd sg13_hv_pmos w=5u l=2u               ; 5 uA tail, four vbp diodes
 XM1 f1 inn tail tail sg13_hv_pmos w=40u l=1u ng=8         ; gm/ID about 20 for Gm1, W L of 40 um2 for offset
 XM2 f2 inp tail tail sg13_hv_pmos w=40u l=1u ng=8
 
@@ -25,7 +25,7 @@ XM4C v1 vbpc m4 vdd sg13_hv_pmos w=8u l=1u ng=2
 
 * CLASS-AB OUTPUT
 XM9 out v1 vdd vdd sg13_hv_pmos w=35u l=0.5u ng=7         ; short for fT, carries what M10 sets
-XM10 out g10 vss vss sg13_hv_nmos w=20u l=0.5u ng=4       ; 20 vbo units, about 28 uA
+XM10 out g10 vss vss sg13_hv_nmos w=16u l=0.5u ng=4       ; 16 vbo units, about 25 uA
 XCB v1 g10 cap_cmim w=30u l=30u                           ; level shift, 1.35 pF against Cgs10
 XCP1 vdd v1 cap_cmim w=10u l=10u                          ; 0.25 pF lowers the output stage's fT to the Butterworth ratio
 
@@ -52,16 +52,16 @@ XMCL v1 v1 r1 r1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 low, own well
 * REFRESH TARGET
 * rt is V1's quiescent level: M9 and M10 scaled down 20 times, with the NMOS drain held near out
 * by the cascode. The clamp's overload current never reaches it.
-XMT9 rt rt vdd vdd sg13_hv_pmos w=2.4u l=0.5u              ; M9 over 15, for its short drain
+XMT9 rt rt vdd vdd sg13_hv_pmos w=3u l=0.5u                ; M9 over 12, for its short drain
 XMTC rt rt rtc vss sg13_hv_nmos w=1u l=0.5u                ; rtc about 1.5 V, near out
-XMT10 rtc vbo vss vss sg13_hv_nmos w=1u l=0.5u             ; one vbo unit, M10 over 20
+XMT10 rtc vbo vss vss sg13_hv_nmos w=1u l=0.5u             ; one vbo unit, M10 over 16
 
 * CB REFRESH
 * Cs takes rt - vbo on the precharge phase and is shared across Cb on the other, so Cb settles
 * with tau = Cb/(f_ref Cs), 10 clk/5 periods in hold and 6 us at 1.56 MHz. Minimum switches keep
 * the injected charge near 0.2 fC, under 2 mV on Cs. The g10 side opens a clock before the V1
 * side, so its charge stays off g10.
-XCS cst csb cap_cmim w=10u l=10u                          ; 0.15 pF, Cb/9
+XCS cst csb cap_cmim w=14u l=14u                          ; 0.29 pF, Cb/4.6
 XSV1 v1 phv1b cst vdd sg13_hv_pmos w=0.3u l=0.4u          ; V1 side
 XSRT rt phpreb cst vdd sg13_hv_pmos w=0.3u l=0.4u         ; rt side
 XSG10 g10 phg10 csb vss sg13_hv_nmos w=0.3u l=0.45u       ; g10 side
