@@ -1,7 +1,9 @@
 cuedrive overload at gain 8, 20 us of overdrive each way
 .param gain=8 cload=100p
+.param fclk=50meg run_div=32 ref_start=0 hold_periods=20 edge=3n   ; hold rate from the operating point to 2 us, as after reset
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
+.include refresh_phases.inc
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCES
@@ -15,40 +17,57 @@ Ribias ibias 0 10meg
 Vin in_src 0 pwl(0 1.3 10u 1.3 10.05u 1.6 30u 1.6 30.05u 1.3 70u 1.3 70.05u 1.0 90u 1.0 90.05u 1.3 130u 1.3)
 Rin in_src inp 1k
 
-* GAIN AND HOLD PINS
+* GAIN PINS
 Vsel1 s1 0 {vddd*(gain==1)}
 Vsel2 s2 0 {vddd*(gain==2)}
 Vsel4 s4 0 {vddd*(gain==4)}
 Vsel8 s8 0 {vddd*(gain==8)}
-* hold from the operating point, released at 1 us as after reset
-Vhold sh 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 Rsel1 s1 sel1 1k
 Rsel2 s2 sel2 1k
 Rsel4 s4 sel4 1k
 Rsel8 s8 sel8 1k
-Rhold sh hold 1k
 
 * DRIVER
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
 XLOAD out 0 cuedrive_load cl={cload}
 
 * OPERATING-POINT FIXTURE
-* The pseudo-resistors' diode midpoints rest on up to 1e16 Ohm cold, which no DC solution finds by
-* itself. The inductors tie them to vbo at DC and stay above 1e12 Ohm over the record.
+* M10's gate and the pseudo-resistors' diode midpoints rest on up to 1e16 Ohm cold, which no DC
+* solution finds by itself. The inductors tie them to vbo at DC and stay above 1e12 Ohm over the record.
+Lfix xdut.xopen.xcore.g10 xdut.xopen.vbo 1e9
 Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e9
 Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e9
 Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e9
 Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .nodeset v(out)=1.3
 
+.csparam tclk={tclk} run_div={run_div} hold_end={hold_end}
+
+* The refresh edges, all within the first 5 clocks of each period, draw spikes of several times the
+* idle current from vdd. The supply current is therefore judged only from 8 clocks into each period,
+* against its own mean over those quiet stretches.
 .control
 set num_threads=1
+save i(vdd) v(out)
 tran 10n 130u 0 20n
+
+* QUIET STRETCHES
+let since = time - hold_end
+let phase = since - run_div*tclk*floor(since/(run_div*tclk))
+let quiet = phase ge 8*tclk
+let idd_quiet = i(vdd)*quiet
+
+* IDLE REFERENCE
 meas tran out_ref avg v(out) from=5u to=10u
-meas tran idd_ref avg i(vdd) from=5u to=10u
+meas tran idd_quiet_avg avg idd_quiet from=5u to=10u
+meas tran quiet_share avg quiet from=5u to=10u
+let idd_ref = idd_quiet_avg/quiet_share
+echo "idd_ref = $&idd_ref"
+
+* RECOVERY
 let out_err = abs(v(out) - out_ref)/abs(out_ref)
 let idd_err = abs(i(vdd) - idd_ref)/abs(idd_ref)
-let bad = (out_err gt 0.01) or (idd_err gt 0.01)
+let bad = (out_err gt 0.01) or ((idd_err gt 0.01) and quiet)
 let after_high = bad*(time gt 30.05u)*(time lt 70u)*time
 let after_low = bad*(time gt 90.05u)*time
 let recover_high = vecmax(after_high) - 30.05u

@@ -5,6 +5,7 @@
 * a hold-rate and a run-rate train in series, and reaches the driver through 1 kOhm.
 * An sg13g2 buffer cell between them stalled the time step at ss_cold within tens of refresh
 * periods, so only the co-simulation benches carry the phases through buffer cells.
+* Edges of 1 ns stopped the time step at the shifters' inputs at ff_cold, so the benches use 3 ns.
 * Precharge is high from t = 0, so that the operating point finds Cs tied to rt and vbo. With every
 * switch open, Cs floats and no DC solution is found.
 .param tclk={1/fclk} hold_end={ref_start + 5*hold_periods*tclk}

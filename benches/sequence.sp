@@ -3,8 +3,8 @@ cuedrive sequence, the whole driver with its control logic from reset through ev
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-* ngspice cuts trtol to 1 when XSPICE devices are present, and the step at the hold edge then failed
-* at ff_hot with timestep too small, so trtol keeps its usual value of 7.
+* ngspice cuts trtol to 1 when XSPICE devices are present, and steps then failed at ff_hot with
+* timestep too small, so trtol keeps its usual value of 7.
 .option xtrtol=7
 
 * SCHEDULE
@@ -18,6 +18,7 @@ cuedrive sequence, the whole driver with its control logic from reset through ev
 .param start1={hold_end} start2={start1+2*settle1} start4={start2+2*settle2}
 .param start8={start4+2*settle4+bad_time} stop={start8+2*settle8}
 .param lead=0.2u ramp=0.1u edge=1n
+.param fclk=50meg run_div=32                                ; run_div is the logic's REFRESH_DIV
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 pwl(0 0 {ramp_time} {vdd})
@@ -57,16 +58,16 @@ Rg3 g3_src g3 100
 * second edge. The clock is a digital source: it reaches only the logic, and an analog clock made
 * the run more than ten times slower for its edges alone.
 aclock 0 clk_d clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
+.model clock d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}]
 aadc [rst g3 g2 g1 g0] [rst_d g3_d g2_d g1_d g0_d] adc
 .model adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 * The bits map onto the wrapper's two vectors, most significant first.
-actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d hold_d err_d ready_d] ctrl
+actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d v1_d g10_d pre_d err_d ready_d] ctrl
 * Icarus cannot step back in time. An output delay longer than the 20 ns longest step lets
 * d_cosim pass every output on without cutting back a step that ngspice has taken, which otherwise
 * ends in a time reversal when the shorter step fails. All outputs move 25 ns later together.
 .model ctrl d_cosim delay=25n simulation="ivlng" sim_args=["$ROOT/build/rtl/cuedrive_ctrl.vvp"]
-adac [s8_d s4_d s2_d s1_d hold_d err_d ready_d] [c8 c4 c2 c1 ch err ready] dac
+adac [s8_d s4_d s2_d s1_d v1_d g10_d pre_d err_d ready_d] [c8 c4 c2 c1 cv1 cg10 cpre err ready] dac
 .model dac dac_bridge out_low=0 out_high={vddd} t_rise={edge} t_fall={edge}
 
 * BUFFERS ON VDDD
@@ -74,33 +75,37 @@ Rc1 c1 b1 100
 Rc2 c2 b2 100
 Rc4 c4 b4 100
 Rc8 c8 b8 100
-Rch ch bh 100
+Rcv1 cv1 bv1 100
+Rcg10 cg10 bg10 100
+Rcpre cpre bpre 100
 XB1 sel1 b1 vddd 0 sg13g2_buf_2
 XB2 sel2 b2 vddd 0 sg13g2_buf_2
 XB4 sel4 b4 vddd 0 sg13g2_buf_2
 XB8 sel8 b8 vddd 0 sg13g2_buf_2
-XBH hold bh vddd 0 sg13g2_buf_2
+XBV1 phv1 bv1 vddd 0 sg13g2_buf_2
+XBG10 phg10 bg10 vddd 0 sg13g2_buf_2
+XBPRE phpre bpre vddd 0 sg13g2_buf_2
 
 * DRIVER AND LOAD
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 .csparam release={release} hold_end={hold_end} start1={start1} settle1={settle1}
 .csparam start2={start2} settle2={settle2} start4={start4} settle4={settle4}
 .csparam start8={start8} settle8={settle8} bad_time={bad_time} stop={stop} lead={lead} vddd={vddd}
+.csparam fclk={fclk} run_div={run_div}
 
 .control
 set num_threads=1
-save v(out) v(inp) v(vmid) v(ch) v(err) v(ready) v(sel1) v(sel2) v(sel4) v(sel8)
+save v(out) v(inp) v(vmid) v(phpre) v(err) v(ready) v(sel1) v(sel2) v(sel4) v(sel8)
 tran 5n $&stop
 
 * CONTROL CHECKS
-* The logic pins are read as levels over windows, with one clock of margin after each event. Hold and
-* ready must follow reset, err must stand only with the illegal code, the gain must stay through it,
-* and one gain switch at least must be on at every instant. Icarus holds the outputs unknown until
-* the first clock edge in reset, so the checks start at 100 ns.
+* The logic pins are read as levels over windows, with one clock of margin after each event. Ready
+* and the refresh rate must follow reset, err must stand only with the illegal code, the gain must
+* stay through it, and one gain switch at least must be on at every instant. Icarus holds the
+* outputs unknown until the first clock edge in reset, so the checks start at 100 ns.
 let failures = 0
 let logic = vddd/2
-let hold_on = v(ch) gt logic
 let ready_on = v(ready) gt logic
 let err_on = v(err) gt logic
 let sel_count = (v(sel1) gt logic) + (v(sel2) gt logic) + (v(sel4) gt logic) + (v(sel8) gt logic)
@@ -110,14 +115,28 @@ let after_hold = time ge hold_end
 let bad_code = (time ge t_bad + 200n) & (time le start8 + lead)
 let near_bad = (time ge t_bad) & (time le start8 + lead + 200n)
 let running = time ge 100n
-if vecmin(hold_on + 1 - during_hold) < 1 | vecmax(ready_on * during_hold) > 0
-  echo "ERROR: hold low or ready high before the hold time"
+
+* READY AND REFRESH RATE
+* Precharge rising edges are counted in each window. Hold runs the refresh every 5 clocks, and it
+* runs every run_div clocks after.
+let pre_on = v(phpre) gt logic
+let points = length(time)
+let pre_rise = pre_on[1,points-1] * (1 - pre_on[0,points-2])
+let rise_time = time[1,points-1]
+let hold_rises = mean(pre_rise * (rise_time ge release + 100n) * (rise_time le release + 10u))*(points - 1)
+let run_rises = mean(pre_rise * (rise_time ge hold_end))*(points - 1)
+let hold_expected = (10u - 100n)*fclk/5
+let run_expected = (stop - hold_end)*fclk/run_div
+if vecmax(ready_on * during_hold) > 0 | abs(hold_rises - hold_expected) > 1
+  echo "ERROR: ready high or the refresh not at clk/5 before the hold time, $&hold_rises precharges"
   let failures = failures + 1
 end
-if vecmax(hold_on * after_hold) > 0 | vecmin(ready_on + 1 - after_hold) < 1
-  echo "ERROR: hold high or ready low after the hold time"
+if vecmin(ready_on + 1 - after_hold) < 1 | abs(run_rises - run_expected) > 1
+  echo "ERROR: ready low or the refresh not at clk/run_div after the hold time, $&run_rises precharges"
   let failures = failures + 1
 end
+
+* CODE AND GAIN SWITCHES
 if vecmin(err_on + 1 - bad_code) < 1
   echo "ERROR: err low while the code is illegal"
   let failures = failures + 1

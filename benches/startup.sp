@@ -3,8 +3,8 @@ cuedrive start-up, supply ramp and reset release with the control logic running
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-* ngspice cuts trtol to 1 when XSPICE devices are present, and the step at the hold edge then failed
-* at ff_hot with timestep too small, so trtol keeps its usual value of 7.
+* ngspice cuts trtol to 1 when XSPICE devices are present, and steps then failed at ff_hot with
+* timestep too small, so trtol keeps its usual value of 7.
 .option xtrtol=7
 
 * SCHEDULE
@@ -12,6 +12,7 @@ cuedrive start-up, supply ramp and reset release with the control logic running
 * past the 100 us limit so that a late departure from the band shows.
 .param ramp_time=20u release={ramp_time*3.0/vdd} stop={release+120u} edge=1n
 .param out_band=1m idd_band=0.02 quiet=10u blank=1u
+.param fclk=50meg run_div=32 tclk={1/fclk}                    ; run_div is the logic's REFRESH_DIV
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 pwl(0 0 {ramp_time} {vdd})
@@ -34,16 +35,16 @@ Rg0 g0_src g0 100
 * second edge. The clock is a digital source: it reaches only the logic, and an analog clock made
 * the run more than ten times slower for its edges alone.
 aclock 0 clk_d clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
+.model clock d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}]
 aadc [rst 0 0 0 g0] [rst_d g3_d g2_d g1_d g0_d] adc
 .model adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 * The bits map onto the wrapper's two vectors, most significant first.
-actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d hold_d err_d ready_d] ctrl
+actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d v1_d g10_d pre_d err_d ready_d] ctrl
 * Icarus cannot step back in time. An output delay longer than the 20 ns longest step lets
 * d_cosim pass every output on without cutting back a step that ngspice has taken, which otherwise
 * ends in a time reversal when the shorter step fails. All outputs move 25 ns later together.
 .model ctrl d_cosim delay=25n simulation="ivlng" sim_args=["$ROOT/build/rtl/cuedrive_ctrl.vvp"]
-adac [s8_d s4_d s2_d s1_d hold_d err_d ready_d] [c8 c4 c2 c1 ch err ready] dac
+adac [s8_d s4_d s2_d s1_d v1_d g10_d pre_d err_d ready_d] [c8 c4 c2 c1 cv1 cg10 cpre err ready] dac
 .model dac dac_bridge out_low=0 out_high={vddd} t_rise={edge} t_fall={edge}
 
 * BUFFERS ON VDDD
@@ -51,24 +52,28 @@ Rc1 c1 b1 100
 Rc2 c2 b2 100
 Rc4 c4 b4 100
 Rc8 c8 b8 100
-Rch ch bh 100
+Rcv1 cv1 bv1 100
+Rcg10 cg10 bg10 100
+Rcpre cpre bpre 100
 XB1 sel1 b1 vddd 0 sg13g2_buf_2
 XB2 sel2 b2 vddd 0 sg13g2_buf_2
 XB4 sel4 b4 vddd 0 sg13g2_buf_2
 XB8 sel8 b8 vddd 0 sg13g2_buf_2
-XBH hold bh vddd 0 sg13g2_buf_2
+XBV1 phv1 bv1 vddd 0 sg13g2_buf_2
+XBG10 phg10 bg10 vddd 0 sg13g2_buf_2
+XBPRE phpre bpre vddd 0 sg13g2_buf_2
 
 * DRIVER AND LOAD
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 
 * REFERENCE DRIVER
 * d_cosim runs only once in an ngspice run, so the reference operating point cannot be a second
 * analysis. A second driver at the final supply and gain 1 stands through the transient instead,
-* and its values over the last quiet stretch are the reference. It takes hold high, which carries no
-* current at DC, where M10's gate sits at vbo through the pseudo-resistors either way. The first
-* operating point of the whole deck does not always converge, so the reference driver gets the
-* whole record to settle and must stand still at its end.
+* and its values over the last quiet stretch are the reference. It takes the DUT's refresh phases,
+* so that its supply current at the end is the refresh-settled one. The first operating point of
+* the whole deck does not always converge, so the reference driver gets the whole record to settle
+* and must stand still at its end.
 Vddref vddref 0 {vdd}
 Vmidref midref_src 0 1.3
 Rmidref midref_src vmidref 10
@@ -77,28 +82,63 @@ Ribiasref ibiasref 0 10meg
 Rinref in_src inpref 1k
 Rselref vddd selref 1k
 Roffref offref 0 1k
-Rholdref vddd holdref 1k
-XREF vddref 0 vddd inpref vmidref outref ibiasref selref offref offref offref holdref cuedrive
+XREF vddref 0 vddd inpref vmidref outref ibiasref selref offref offref offref phv1 phg10 phpre cuedrive
 XLOADREF outref 0 cuedrive_load cl=100p
 
+* OPERATING-POINT FIXTURE
+* The reference's supply is up in the first operating point, where M10's gate and the
+* pseudo-resistors' diode midpoints rest on up to 1e16 Ohm. The inductors tie them to vbo at DC
+* and stay above 1e12 Ohm over the record. The logic holds every phase low there, so Cs floats as
+* well, and two more tie it to rt and vbo as a precharge would.
+Lfixref xref.xopen.xcore.g10 xref.xopen.vbo 1e9
+Lfixref1 xref.xopen.xcore.pr1 xref.xopen.vbo 1e9
+Lfixref2 xref.xopen.xcore.pr2 xref.xopen.vbo 1e9
+Lfixref3 xref.xopen.xcore.pr3 xref.xopen.vbo 1e9
+Lfixref4 xref.xopen.xcore.pr4 xref.xopen.vbo 1e9
+Lfixref5 xref.xopen.xcore.cst xref.xopen.xcore.rt 1e9
+Lfixref6 xref.xopen.xcore.csb xref.xopen.vbo 1e9
+
 .csparam release={release} stop={stop} vddd={vddd} out_band={out_band} idd_band={idd_band}
-.csparam quiet={quiet} blank={blank}
+.csparam quiet={quiet} blank={blank} run_div={run_div} tclk={tclk}
 
 .control
 set num_threads=1
-save v(out) i(vdd) v(ch) v(ready) v(outref) i(vddref)
-tran 20n $&stop
+save v(out) i(vdd) v(ready) v(outref) i(vddref)
+tran $&tclk $&stop
+
+* PERIOD AVERAGES
+* Each phase edge draws a spike from vdd through the level shifters, so the supply currents are
+* judged as averages over one refresh period, centred on a grid of one clock. The charges are
+* integrated on the simulator's own steps and only then put on the grid, so that no spike is lost.
+let charge = integ(i(vdd))
+let charge_ref = integ(i(vddref))
+let area_ref = integ(v(outref))
+let out_now = v(out)
+let ready_now = v(ready)
+linearize charge charge_ref area_ref out_now ready_now
+let points = length(time)
+let half = run_div/2
+let span = run_div*tclk
+let centre = time[half,points-1-half]
+let idd_run = (charge[0,points-1-2*half] - charge[2*half,points-1])/span
+let idd_ref_run = (charge_ref[0,points-1-2*half] - charge_ref[2*half,points-1])/span
+let out_ref_run = (area_ref[2*half,points-1] - area_ref[0,points-1-2*half])/span
+let out_mid = out_now[half,points-1-half]
+let ready_mid = ready_now[half,points-1-half]
 
 * REFERENCE
+* The reference values are averaged over the whole refresh periods that fit in the quiet stretch.
 let failures = 0
-let t_quiet = stop - quiet
-meas tran out_ref avg v(outref) from=$&t_quiet to=$&stop
-meas tran idd_ref avg i(vddref) from=$&t_quiet to=$&stop
-let at_end = time ge t_quiet
-let ref_out_drift = vecmax(v(outref)*at_end - 1e9*(1 - at_end)) - vecmin(v(outref)*at_end + 1e9*(1 - at_end))
-let ref_idd_drift = vecmax(i(vddref)*at_end - 1e9*(1 - at_end)) - vecmin(i(vddref)*at_end + 1e9*(1 - at_end))
+let periods = floor(quiet/span)
+let first = points - 1 - periods*run_div
+let t_quiet = stop - periods*span
+let out_ref = (area_ref[points-1] - area_ref[first])/(periods*span)
+let idd_ref = (charge_ref[first] - charge_ref[points-1])/(periods*span)
+let at_end = centre ge t_quiet + span/2 - tclk/2
+let ref_out_drift = vecmax(out_ref_run*at_end - 1e9*(1 - at_end)) - vecmin(out_ref_run*at_end + 1e9*(1 - at_end))
+let ref_idd_drift = vecmax(idd_ref_run*at_end - 1e9*(1 - at_end)) - vecmin(idd_ref_run*at_end + 1e9*(1 - at_end))
 let out_ref_v = out_ref
-let idd_ref_ua = -idd_ref*1e6
+let idd_ref_ua = idd_ref*1e6
 echo "out_ref_v = $&out_ref_v"
 echo "idd_ref_ua = $&idd_ref_ua"
 if ref_out_drift > 10u | ref_idd_drift > 1m*abs(idd_ref)
@@ -110,31 +150,32 @@ end
 * The band holds out within out_band of the reference and the supply current within idd_band of
 * its own, and the ready time runs to the last instant outside it. The run prints no figure if
 * either is outside at the end, if the last quiet stretch is too short to show that, or if they
-* leave the band after hold has ended. The hold switch's own edge kicks out by about 2 mV for
-* 100 ns at tt, so that departure is left to the ready time, for blank after the edge.
+* leave the band after hold has ended. Hold ends as ready rises, and the refresh then slows to
+* run_div clocks, so the period average of the supply current steps there. That departure is left
+* to the ready time, for blank after the edge.
 let logic = vddd/2
-let inside = (abs(v(out) - out_ref) le out_band) & (abs(i(vdd) - idd_ref) le idd_band*abs(idd_ref))
+let ready_on = (ready_now gt logic) * (time gt release)
+let t_ready = vecmin(time*ready_on + 2*stop*(1 - ready_on))
+let inside = (abs(out_mid - out_ref) le out_band) & (abs(idd_run - idd_ref) le idd_band*abs(idd_ref))
 let outside = 1 - inside
-let hold_on = v(ch) gt logic
-let t_hold_end = vecmax(time * hold_on)
-let t_last_out = vecmax(time * outside)
-let last = length(time) - 1
-if hold_on[last] > 0 | v(ready)[last] < logic
-  echo "ERROR: hold still high or ready low at the end"
+let t_last_out = vecmax(centre * outside)
+let last = length(centre) - 1
+if ready_mid[last] < logic
+  echo "ERROR: ready low at the end"
   let failures = failures + 1
 end
 if outside[last] > 0 | t_last_out > stop - quiet
   echo "ERROR: out or the supply current not settled by the end"
   let failures = failures + 1
 end
-let settled_after_hold = inside * (time gt t_hold_end + blank) * (time lt t_last_out)
+let settled_after_hold = inside * (centre gt t_ready + blank) * (centre lt t_last_out)
 if vecmax(settled_after_hold) > 0
-  let t_left = vecmax(time * settled_after_hold)
+  let t_left = vecmax(centre * settled_after_hold)
   echo "ERROR: out or the supply current left the band after hold, last inside at $&t_left s"
   let failures = failures + 1
 end
 let ready_us = (t_last_out - release)*1e6
-let hold_us = (t_hold_end - release)*1e6
+let hold_us = (t_ready - release)*1e6
 echo "hold_us = $&hold_us"
 echo "startup_failures = $&failures"
 if failures = 0

@@ -18,26 +18,32 @@ Ribias ibias 0 10meg
 Vin in_src 0 dc 1.3 sin(1.3 {vpp/(2*gain)} {fsig})
 Rin in_src inp 1k
 
-* GAIN AND HOLD PINS
+* GAIN AND REFRESH PINS
 Vsel1 s1 0 {vddd*(gain==1)}
 Vsel2 s2 0 {vddd*(gain==2)}
 Vsel4 s4 0 {vddd*(gain==4)}
 Vsel8 s8 0 {vddd*(gain==8)}
-* hold from the operating point, released at 1 us as after reset
-Vhold sh 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
+* The refresh stands still in its sharing state, since running it costs 500 time steps a microsecond.
+Vphv1 pv1 0 {vddd}
+Vphg10 pg10 0 {vddd}
+Vphpre ppre 0 0
 Rsel1 s1 sel1 1k
 Rsel2 s2 sel2 1k
 Rsel4 s4 sel4 1k
 Rsel8 s8 sel8 1k
-Rhold sh hold 1k
+Rphv1 pv1 phv1 1k
+Rphg10 pg10 phg10 1k
+Rphpre ppre phpre 1k
 
 * DRIVER
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
 XLOAD out 0 cuedrive_load cl={cload}
 
 * OPERATING-POINT FIXTURE
-* The pseudo-resistors' diode midpoints rest on up to 1e16 Ohm cold, which no DC solution finds by
-* itself. The inductors tie them to vbo at DC and stay above 1e12 Ohm over the record.
+* With the clock stopped, M10's gate and the diode midpoints rest on the pseudo-resistors, up to
+* 1e16 Ohm cold, which no DC solution finds by itself. The inductors tie them to vbo at DC, where
+* the refresh leaves them, and stay above 1e12 Ohm over the record.
+Lfix xdut.xopen.xcore.g10 xdut.xopen.vbo 1e9
 Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e9
 Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e9
 Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e9

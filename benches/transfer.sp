@@ -1,20 +1,23 @@
 cuedrive transfer, every gain in turn through the level shifters and gain switches
+.param fclk=50meg run_div=32 ref_start=0 hold_periods=40 edge=3n   ; hold rate until hold_end, 4 us
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include refresh_phases.inc
 .option method=gear reltol=1e-4
 
 * SCHEDULE
 * vdd comes up in ramp_time, because the operating point with vdd up does not converge at the cold
-* corners at 3.6 V. Hold stands until hold_end, as after a reset, so that Cb takes its quiescent
-* charge. Released 0.5 us after the ramp, it left gain errors of 1 to 10% at ff_cold. Each gain
-* then holds two input levels for settle_g each. The input moves to the first level of the next gain
-* before that gain is selected, so the output never leaves its range.
-.param ramp_time=0.5u hold_end=4u settle1=1.5u settle2=2u settle4=3u settle8=4u
+* corners at 3.6 V. The refresh runs at the hold rate until hold_end, as after a reset, so that Cb
+* takes its quiescent charge. The former hold switch, released 0.5 us after the ramp, left gain
+* errors of 1 to 10% at ff_cold. Each gain then holds two input levels for settle_g each. The input
+* moves to the first level of the next gain before that gain is selected, so the output never leaves
+* its range.
+.param ramp_time=0.5u settle1=1.5u settle2=2u settle4=3u settle8=4u
 .param start1={hold_end+0.5u} start2={start1+2*settle1} start4={start2+2*settle2}
 .param start8={start4+2*settle4}
 .param stop={start8+2*settle8}
-.param lead=0.2u ramp=0.1u edge=1n overlap=20n
+.param lead=0.2u ramp=0.1u overlap=20n
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 pwl(0 0 {ramp_time} {vdd})
@@ -40,24 +43,22 @@ Vs2 s2 0 pwl(0 0 {start2+lead} 0 {start2+lead+edge} {vddd}
 Vs4 s4 0 pwl(0 0 {start4+lead} 0 {start4+lead+edge} {vddd}
 + {start8+lead+overlap} {vddd} {start8+lead+overlap+edge} 0)
 Vs8 s8 0 pwl(0 0 {start8+lead} 0 {start8+lead+edge} {vddd})
-Vsh sh 0 pwl(0 {vddd} {hold_end} {vddd} {hold_end+edge} 0)
 Rs1 s1 b1 100
 Rs2 s2 b2 100
 Rs4 s4 b4 100
 Rs8 s8 b8 100
-Rsh sh bh 100
 XB1 sel1 b1 vddd 0 sg13g2_buf_2
 XB2 sel2 b2 vddd 0 sg13g2_buf_2
 XB4 sel4 b4 vddd 0 sg13g2_buf_2
 XB8 sel8 b8 vddd 0 sg13g2_buf_2
-XBH hold bh vddd 0 sg13g2_buf_2
 
 * DRIVER AND LOAD
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 hold cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 
 .csparam start1={start1} settle1={settle1} start2={start2} settle2={settle2} start4={start4} settle4={settle4}
 .csparam start8={start8} settle8={settle8} stop={stop}
+.csparam hold_end={hold_end} ref_period={run_div*tclk}
 
 .control
 set num_threads=1
@@ -65,8 +66,8 @@ save v(out) v(inp) v(vmid)
 tran 20n $&stop
 
 * LEVELS
-* Each level is averaged over its last 50 ns, against vmid at the pin. A measure that fails leaves
-* the sentinel, and the run then prints no figure.
+* Each level is averaged over 50 ns, against vmid at the pin. A measure that fails leaves the
+* sentinel, and the run then prints no figure.
 let out_rel = v(out) - v(vmid)
 let in_rel = v(inp) - v(vmid)
 let level_end = vector(8)
@@ -78,13 +79,17 @@ let level_end[4] = start4 + settle4
 let level_end[5] = start8
 let level_end[6] = start8 + settle8
 let level_end[7] = stop
+
+* The refresh leaves about 1 mV of ripple on the output, so each window ends at the start of the
+* last refresh period before its level's end, where every level sees the same, settled phase of it.
+let window_end = hold_end + ref_period*floor((level_end - hold_end)/ref_period)
 let out_level = vector(8)
 let in_level = vector(8)
 let missing = 0
 let k = 0
 while k < 8
-  let t_from = level_end[k] - 50n
-  let t_to = level_end[k] - 1n
+  let t_from = window_end[k] - 50n
+  let t_to = window_end[k] - 1n
   let out_avg = 1e9
   let in_avg = 1e9
   meas tran out_avg avg out_rel from=$&t_from to=$&t_to
