@@ -1,9 +1,9 @@
 cuedrive power-up with the input held at 0 V through hold, gain 1
-* The sensor holds inp at 0 V through hold, so V1 rests at its clamp while the refresh runs at its
-* hold rate, then inp moves to mid-scale 5 us after hold ends.
+* The sensor holds inp at 0 V until t_low_end, longer than the logic's hold of 514 clocks at 25 MHz, so V1
+* rests at its clamp while the refresh runs, then inp moves to mid-scale.
 .param vdd_final={vdd}
-.param fclk=25meg run_div=32 ref_start=0 hold_periods=50 edge=3n
-.param t_low_end={ref_start + 5*hold_periods/fclk + 5u} t_ramp=2u
+.param fclk=25meg run_div=32 ref_start=0 edge=3n
+.param t_low_end=25u t_ramp=2u
 .param t_check={t_low_end+t_ramp+35u} window={2*run_div/fclk}
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice

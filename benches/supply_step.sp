@@ -6,8 +6,8 @@ cuedrive supply step of 0.3 V with the refresh running, gain 1
 .param inside={(vdd + 0.3*sign < 3.61) && (vdd + 0.3*sign > 2.99)}
 .param step={inside ? 0.3*sign : -0.3*sign}
 .param vdd_final={vdd+step}
-.param fclk=25meg run_div=32 ref_start=0 hold_periods=50 edge=3n
-.param t_step=15u t_ramp=1u t_check={t_step+t_ramp+35u} window={2*run_div/fclk}
+.param fclk=25meg run_div=32 ref_start=0 edge=3n
+.param t_step=10u t_ramp=1u t_check={t_step+t_ramp+35u} window={2*run_div/fclk}
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
