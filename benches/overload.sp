@@ -1,6 +1,6 @@
 cuedrive overload at gain 8, 20 us of overdrive each way
 .param gain=8 cload=100p
-.param fclk=50meg run_div=32 ref_start=0 hold_periods=20 edge=3n   ; hold rate from the operating point to 2 us, as after reset
+.param fclk=50meg run_div=32 ref_start=0 edge=3n
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
@@ -14,7 +14,10 @@ Rmid mid_src vmid 10
 Ibias 0 ibias 5u
 Ribias ibias 0 10meg
 * 1.3 V, then 1.6 V and 1.0 V for 20 us each; gain 8 would need 3.7 V and -1.1 V out
-Vin in_src 0 pwl(0 1.3 10u 1.3 10.05u 1.6 30u 1.6 30.05u 1.3 70u 1.3 70.05u 1.0 90u 1.0 90.05u 1.3 130u 1.3)
+* The refresh takes Cb from the operating point's charge to its own with a time constant of about
+* 10 us, which moves the supply current by 2%, so the idle reference and the overdrive start 40 us
+* later than they did after the former 1 us hold.
+Vin in_src 0 pwl(0 1.3 50u 1.3 50.05u 1.6 70u 1.6 70.05u 1.3 110u 1.3 110.05u 1.0 130u 1.0 130.05u 1.3 170u 1.3)
 Rin in_src inp 1k
 
 * GAIN PINS
@@ -41,7 +44,7 @@ Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e9
 Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .nodeset v(out)=1.3
 
-.csparam tclk={tclk} run_div={run_div} hold_end={hold_end}
+.csparam tclk={tclk} run_div={run_div} ref_start={ref_start}
 
 * The refresh edges, all within the first 5 clocks of each period, draw spikes of several times the
 * idle current from vdd. The supply current is therefore judged only from 8 clocks into each period,
@@ -49,18 +52,18 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .control
 set num_threads=1
 save i(vdd) v(out)
-tran 10n 130u 0 20n
+tran 10n 170u 0 20n
 
 * QUIET STRETCHES
-let since = time - hold_end
+let since = time - ref_start
 let phase = since - run_div*tclk*floor(since/(run_div*tclk))
 let quiet = phase ge 8*tclk
 let idd_quiet = i(vdd)*quiet
 
 * IDLE REFERENCE
-meas tran out_ref avg v(out) from=5u to=10u
-meas tran idd_quiet_avg avg idd_quiet from=5u to=10u
-meas tran quiet_share avg quiet from=5u to=10u
+meas tran out_ref avg v(out) from=45u to=50u
+meas tran idd_quiet_avg avg idd_quiet from=45u to=50u
+meas tran quiet_share avg quiet from=45u to=50u
 let idd_ref = idd_quiet_avg/quiet_share
 echo "idd_ref = $&idd_ref"
 
@@ -68,10 +71,10 @@ echo "idd_ref = $&idd_ref"
 let out_err = abs(v(out) - out_ref)/abs(out_ref)
 let idd_err = abs(i(vdd) - idd_ref)/abs(idd_ref)
 let bad = (out_err gt 0.01) or ((idd_err gt 0.01) and quiet)
-let after_high = bad*(time gt 30.05u)*(time lt 70u)*time
-let after_low = bad*(time gt 90.05u)*time
-let recover_high = vecmax(after_high) - 30.05u
-let recover_low = vecmax(after_low) - 90.05u
+let after_high = bad*(time gt 70.05u)*(time lt 110u)*time
+let after_low = bad*(time gt 130.05u)*time
+let recover_high = vecmax(after_high) - 70.05u
+let recover_low = vecmax(after_low) - 130.05u
 let high_us = 1e6*recover_high
 let low_us = 1e6*recover_low
 if high_us lt 0

@@ -23,7 +23,7 @@ Vsel1 s1 0 {vddd*(gain==1)}
 Vsel2 s2 0 {vddd*(gain==2)}
 Vsel4 s4 0 {vddd*(gain==4)}
 Vsel8 s8 0 {vddd*(gain==8)}
-* The refresh stands still in its sharing state, since running it costs 500 time steps a microsecond.
+* The refresh stands still in its sharing state, since running it costs 550 time steps a microsecond.
 Vphv1 pv1 0 {vddd}
 Vphg10 pg10 0 {vddd}
 Vphpre ppre 0 0

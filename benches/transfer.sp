@@ -1,5 +1,5 @@
 cuedrive transfer, every gain in turn through the level shifters and gain switches
-.param fclk=50meg run_div=32 ref_start=0 hold_periods=40 edge=3n   ; hold rate until hold_end, 4 us
+.param fclk=50meg run_div=32 ref_start=0 edge=3n
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -8,12 +8,12 @@ cuedrive transfer, every gain in turn through the level shifters and gain switch
 
 * SCHEDULE
 * vdd comes up in ramp_time, because the operating point with vdd up does not converge at the cold
-* corners at 3.6 V. The refresh runs at the hold rate until hold_end, as after a reset, so that Cb
-* takes its quiescent charge. The former hold switch, released 0.5 us after the ramp, left gain
-* errors of 1 to 10% at ff_cold. Each gain then holds two input levels for settle_g each. The input
-* moves to the first level of the next gain before that gain is selected, so the output never leaves
-* its range.
-.param ramp_time=0.5u settle1=1.5u settle2=2u settle4=3u settle8=4u
+* corners at 3.6 V, so Cb starts empty. The refresh, at its run rate from the start, has charged Cb
+* to within 1 mV of rt - vbo by 50 us at tt, and the first level waits until hold_end for it. With
+* the former hold switch released 0.5 us after the ramp, the gain errors were 1 to 10% at ff_cold.
+* Each gain then holds two input levels for settle_g each. The input moves to the first level of the
+* next gain before that gain is selected, so the output never leaves its range.
+.param ramp_time=0.5u hold_end=50u settle1=1.5u settle2=2u settle4=3u settle8=4u
 .param start1={hold_end+0.5u} start2={start1+2*settle1} start4={start2+2*settle2}
 .param start8={start4+2*settle4}
 .param stop={start8+2*settle8}
@@ -58,7 +58,7 @@ XLOAD out 0 cuedrive_load cl=100p
 
 .csparam start1={start1} settle1={settle1} start2={start2} settle2={settle2} start4={start4} settle4={settle4}
 .csparam start8={start8} settle8={settle8} stop={stop}
-.csparam hold_end={hold_end} ref_period={run_div*tclk}
+.csparam ref_start={ref_start} ref_period={run_div*tclk}
 
 .control
 set num_threads=1
@@ -82,7 +82,7 @@ let level_end[7] = stop
 
 * The refresh leaves about 1 mV of ripple on the output, so each window ends at the start of the
 * last refresh period before its level's end, where every level sees the same, settled phase of it.
-let window_end = hold_end + ref_period*floor((level_end - hold_end)/ref_period)
+let window_end = ref_start + ref_period*floor((level_end - ref_start)/ref_period)
 let out_level = vector(8)
 let in_level = vector(8)
 let missing = 0

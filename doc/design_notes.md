@@ -8,28 +8,31 @@ in "Micropower Two-Stage Amplifier Employing Recycling Current-Buffer Miller Com
 that rppd resistors R1 and R2 degenerate, with NMOS cascodes and a cascoded PMOS mirror. Cc runs
 from out to the source of M8, so M8 and R2 form the current buffer and the compensation takes no
 device or current of its own. The first-stage output V1 drives M9 directly and M10 through the
-level-shift capacitor Cb. M10 copies the vbo diode and alone sets the quiescent current, and the
-loop makes M9 carry the same. A PMOS diode each way clamps V1 to a replica of its quiescent
-level, three-diode pseudo-resistors hold M10's gate at vbo, and a hold switch with 300 kOhm of
-rhigh ties it there after reset. An eight-unit rppd ladder, four transmission gates, five level
-shifters and the control logic set the gain. The sizing script (`make sizing`) derives the core
-from gm/ID tables and predicts the loop at every corner and load.
+level-shift capacitor Cb. A PMOS diode each way clamps V1 to a replica r1 of its quiescent level.
+An eight-unit rppd ladder, four transmission gates, seven level shifters and the control logic set
+the gain and run the refresh. The sizing script (`make sizing`) derives the core from gm/ID tables
+and predicts the loop at every corner and load.
 
-Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt):
+Cb is refreshed by a switched capacitor. rt is a replica of V1's quiescent level (M9 and M10 scaled
+down, with the NMOS drain held near out by a cascode). A 0.29 pF cap_cmim Cs takes rt - vbo on the
+precharge phase and is shared across Cb on the other, so Cb's voltage settles to rt - vbo with
+tau = Cb/(f_ref Cs), about 4.6 refresh periods, whatever the signal. The switched capacitor acts as
+a resistor across Cb, so M10's gate follows V1 down to DC. The logic runs the refresh every 5 clocks
+while hold is high and every 32 clocks after, so tau is 0.46 us in hold and 2.9 us after at a
+50 MHz clock, and 5.9 us at the lowest stated clock of 25 MHz. The three-diode pseudo-resistors
+stay as the DC path when the clock stops. The hold switch and its rhigh are gone.
 
-| Figure | Condition | Value |
-|---|---|---|
-| Supply current | 3.3 V, 27 C | 85.9 uA |
-| Unity-gain frequency | gain 1, 100 pF | 3.95 MHz |
-| Phase margin | gain 1, 75 pF and 125 pF | 75.0 deg, 62.6 deg |
-| Gain margin | gain 1, 75 pF and 125 pF | 16.8 dB, 18.7 dB |
-| Phase margin with hold high | gain 1, 125 pF | 68.8 deg |
-| DC loop gain | gain 8, at 0.1 Hz | 98.6 dB |
-| THD | 5 kHz, 2 Vpp, gain 4, 100 pF | -111.6 dBc |
-| Dynamic range | gain 1, 10 Hz to 100 kHz | 84.1 dB (22.1 uV rms out) |
-| Settling to 0.1% | 1 V step, gain 1, 100 pF | 0.46 us |
-| Offset sigma | 30 samples | 1.94 mV |
-| Overload recovery | gain 8, 20 us each way | 1.92 us |
+The supply current at 3.3 V, 27 C and tt is 62.4 uA (idd bench, schematic). The split below comes
+from the same run, averaged over whole refresh periods.
+
+| Block | Current |
+|---|---|
+| Output stage, M9 and M10 | 24.7 uA |
+| First stage, tail and mirror branches | 19.2 uA |
+| Bias distribution (vbp, vbnc, vbo, vbpc legs) | 5.9 uA |
+| V1 clamp replica r1 | 8.7 uA |
+| Refresh target replica rt | 2.1 uA |
+| Level shifters, gates and the rest | 1.5 uA |
 
 ## Design failures
 
@@ -61,7 +64,8 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
   nodes to vbo with 1e15 H inductors, open above 0.1 Hz, and set a nodeset on out. Transient
   benches tie the diode midpoints with 1e9 H, because 1e15 H stalled the time step at ff_hot. A
   smaller gmin (1e-15) made even the hold-high operating point fail at -40 C, so the default
-  gmin stays.
+  gmin stays. Since the hold switch went, the transient benches tie M10's gate
+  to vbo with 1e9 H as well.
 - **Mirror cascodes in triode.** With vbpc from a 1 um wide diode, M4C had 0.13 V of drain
   voltage at tt and a gds of 16 uS, and the DC loop gain at gain 8 was 84.6 dB at tt and 57.9 dB
   at ff_hot. A 3 um wide vbpc diode leaves M4 and M4C about 0.3 V each and raises those figures
@@ -79,6 +83,35 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
   rppd's own voltage coefficient and not by the simulator, since ideal resistors give -217 dBc.
   The figure comes from single-corner runs of benches/thd_floor.sp, the bench of row thd_floor.
 
+- **Cb's memory.** Cb kept V1 - vbo from the end of hold, so a 0.3 V supply step after hold left
+  the supply current 117% high at tt and 137% at ss_cold, and a power-up with inp at 0 V left it
+  22 to 25% low (signoff run of the first build, schematic). A current monitor that re-asserts hold
+  was reviewed and rejected, and the switched-capacitor refresh of Cb replaced the hold switch.
+- **Refresh target off by 14 to 20 mV.** With rt as one M9 finger over a vbo unit, scaled by the
+  widths alone, V1 settled 14 to 20 mV above rt and the supply current ran 30% over the current at
+  g10 = vbo. The replica PMOS is a diode, so it runs at about 0.8 V of drain against M9's 2 V, and
+  hv PMOS at L 0.5 um carries about 45% more at the longer drain. The replica PMOS is therefore
+  wider than its share (M9 over 12 against M10 over 16), which leaves V1 within 3 mV of rt at tt,
+  and the rt NMOS has a cascode that holds its drain near out.
+- **Hold at clk/4.** Three phases with a clock of gap on each side of precharge and the g10 side
+  ending a clock before the V1 side take five clocks at least, so the hold rate is clk/5 and tau in
+  hold is 0.46 us at 50 MHz.
+- **Recovery at the lowest clock.** With Cs at Cb/9 (0.15 pF) and the refresh at 25 MHz/32, the
+  supply current was still 6 to 8% off 35 us after a 0.3 V supply step (supply_step bench, tt,
+  ff_cold, ff_hot), too close to the 10% row. Cs is now 0.29 pF, which halves tau, and the worst
+  corner is 7.0% at ss_hot.
+- **Floating Cs at the operating point.** With every refresh switch open, Cs floats and no DC
+  solution was found at tt. The benches start in precharge, which ties Cs to rt and vbo.
+- **Phase margin after the current cut.** Cutting Iq from 40 to 34 uA left 51.9 deg at ff_cold,
+  125 pF, with Cp1 at 0.25 pF. Cp1 is now 0.15 pF, and with Iq at 25 uA the worst case is 55.5 deg
+  at ff_hot, 125 pF (loop bench, schematic).
+- **Bias mirror drain.** The 1.25 uA vbp leg first came from a 1 um NMOS, which gave 2.05 uA at its
+  2.4 V drain and raised every bias current and Iq by 25%. A 0.8 um device gives 1.6 uA, the
+  density of the other legs.
+- **Ladder mismatch.** With units of w 2 um, the DC gain error at gain 8 spread to 0.20% over 30
+  mismatch samples (sigma 0.053%), against the 0.1% of the function row. Units of four times the
+  area give 0.092% at worst and a sigma of 0.025% (dc_gain bench, 30 samples, schematic).
+
 ## Simulator and co-simulation notes
 
 - **Clock counted twice.** An adc_bridge with in_low below in_high passes an unknown level between
@@ -94,6 +127,15 @@ Figures at tt from the sign-off run of the schematic (signoff run, schematic, tt
   start-up run stopped at the hold shifter's edge. The co-simulated benches set xtrtol to 7.
 - **Hold released too soon.** Releasing hold 0.5 us after vdd reached 3.6 V at ff_cold left Cb
   short of its charge and gave 1 to 10% gain error. The transfer bench keeps hold high until 4 us.
+- **Phase stand-in.** A phase stimulus through an sg13g2 buffer cell stopped on a time step too
+  small at ss_cold within tens of refresh periods, and one with 1 ns edges at ff_cold. A pulse
+  source stopped by its count of pulses still set breakpoints, and one that fell within rounding of
+  a run-rate edge stopped the time step too. The stand-in now drives the pins through 1 kOhm with
+  3 ns edges at the run rate only. The sequence, start-up and ramp benches run the logic itself
+  through buffer cells.
+- **Clocked records.** Each refresh edge costs a few hundred time steps, so a THD record with the
+  refresh running takes about a million steps. The THD rows run with the clock stopped in the
+  sharing state, and `make thd-clocked` runs the 5 kHz record with the refresh at 50 MHz.
 
 ## Open items
 
