@@ -11,7 +11,9 @@
 .param tclk={1/fclk}
 Vpre pre_src 0 pulse({vddd} 0 {ref_start+tclk} {edge} {edge} {(run_div-1)*tclk-edge} {run_div*tclk})
 Vv1 v1_src 0 pulse(0 {vddd} {ref_start+2*tclk} {edge} {edge} {2*tclk-edge} {run_div*tclk})
-Vg10 g10_src 0 pulse(0 {vddd} {ref_start+2*tclk} {edge} {edge} {tclk-edge} {run_div*tclk})
+* The g10 side rises 1 ns after the V1 side. With equal start times the two sources' breakpoints
+* came out a rounding error apart in some periods, and the time step collapsed there.
+Vg10 g10_src 0 pulse(0 {vddd} {ref_start+2*tclk+1n} {edge} {edge} {tclk-edge-1n} {run_div*tclk})
 Rpre pre_src phpre 1k
 Rv1 v1_src phv1 1k
 Rg10 g10_src phg10 1k

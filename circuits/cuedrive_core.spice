@@ -46,8 +46,8 @@ XMR6 pr4 pr4 g10 g10 sg13_hv_pmos w=0.5u l=2u
 * through the pseudo-resistors. r1 carries about 8 uA, more than the 5 uA the first stage can push.
 XM9R r1 r1 vdd vdd sg13_hv_pmos w=5u l=0.5u               ; one M9 finger
 XMCN r1 vbo vss vss sg13_hv_nmos w=4u l=0.5u               ; four vbo units, about 8 uA at 2.5 V of drain
-XMCU r1 r1 v1 v1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 high, own well
-XMCL v1 v1 r1 r1 sg13_hv_pmos w=10u l=0.5u ng=2            ; V1 low, own well
+XMCU r1 r1 v1 v1 sg13_hv_pmos w=2u l=1u                  ; V1 high, own well, small for its leakage at 125 C
+XMCL v1 v1 r1 r1 sg13_hv_pmos w=2u l=1u                  ; V1 low, own well
 
 * REFRESH TARGET
 * rt is V1's quiescent level: M9 and M10 scaled down 20 times, with the NMOS drain held near out

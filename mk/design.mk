@@ -10,3 +10,7 @@ $(GMID_DIR)/tables.npz: design/gmid_sweep.sp design/build_tables.py
 sizing: tables
 	@mkdir -p $(SIZING_DIR)
 	$(PYTHON) design/size_core.py --tables $(GMID_DIR)/tables.npz --out $(SIZING_DIR)/report.txt
+
+# Offset with mismatch on one matched group at a time, outside the sign-off run
+offset-breakdown: deps
+	$(PYTHON) design/offset_breakdown.py --out build/offset_breakdown
