@@ -760,6 +760,10 @@ def read_netlist(path, config):
             if len(pins) != 4:
                 raise SizingError(f"{where}: expected four pins, found {len(pins)}")
             drain, gate, source, bulk = pins
+            if gate not in (drain, source, v1) and v1 in (drain, source):
+                # A refresh switch: its far end is Cs, which the model leaves out
+                unmodelled.append(upper)
+                continue
             if gate != drain or bulk != source or v1 not in (drain, source):
                 raise SizingError(f"{where}: a device on {v1} is modelled only as a diode that is "
                                   "off at rest, gate on drain and bulk on source")
