@@ -760,8 +760,8 @@ def read_netlist(path, config):
             if len(pins) != 4:
                 raise SizingError(f"{where}: expected four pins, found {len(pins)}")
             drain, gate, source, bulk = pins
-            if gate not in (drain, source, v1) and v1 in (drain, source):
-                # A refresh switch: its far end is Cs, which the model leaves out
+            if gate.startswith("ph") and v1 in (drain, source):
+                # A refresh switch, gated by a phase: its far end is Cs, which the model leaves out
                 unmodelled.append(upper)
                 continue
             if gate != drain or bulk != source or v1 not in (drain, source):
