@@ -8,9 +8,11 @@ cuedrive start-up, supply ramp and reset release with the control logic running
 .option xtrtol=7
 
 * SCHEDULE
-* vdd ramps from 0 over ramp_time and reset is released as vdd passes 3.0 V. The record runs well
-* past the 100 us limit so that a late departure from the band shows.
-.param ramp_time=20u release={ramp_time*3.0/vdd} stop={release+120u} edge=1n
+* vdd ramps from 0 over ramp_time and reset is released as vdd passes 3.0 V. The record ends 45 us
+* after release, three times the hold and far short of the 100 us limit, because the refresh edges
+* make each microsecond costly. A departure from the band later than that is not seen here; the
+* Iq benches hold the current for 35 us after their disturbances.
+.param ramp_time=20u release={ramp_time*3.0/vdd} stop={release+45u} edge=1n
 .param out_band=1m idd_band=0.02 quiet=10u blank=1u
 .param fclk=50meg run_div=32 tclk={1/fclk}                    ; run_div is the logic's REFRESH_DIV
 

@@ -1,11 +1,13 @@
 cuedrive supply step of 0.3 V with the refresh running, gain 1
-* vdd steps by 0.3 V in the direction dir, or the other way where that would leave 3.0 to 3.6 V.
-* With vsig above 0, a 5 kHz sine of vsig peak to peak rides on the input of both drivers.
+* vdd steps by 0.3 V, rising for dir = 1 and falling for dir = -1, onto the corner's supply where the
+* start lies inside 3.0 to 3.6 V, and away from it otherwise. With vsig above 0, a 5 kHz sine of
+* vsig peak to peak rides on the input of both drivers.
 .param dir=1 vsig=0
 .param sign={dir}
-.param inside={(vdd + 0.3*sign < 3.61) && (vdd + 0.3*sign > 2.99)}
-.param step={inside ? 0.3*sign : -0.3*sign}
-.param vdd_final={vdd+step}
+.param onto={(vdd - 0.3*sign > 2.99) && (vdd - 0.3*sign < 3.61)}
+.param vdd_start={onto ? vdd - 0.3*sign : vdd}
+.param step={0.3*sign}
+.param vdd_final={vdd_start+step}
 .param fclk=25meg run_div=32 ref_start=0 edge=3n
 .param t_step=10u t_ramp=1u t_check={t_step+t_ramp+35u} window={2*run_div/fclk}
 .include ../circuits/cuedrive.spice
@@ -15,7 +17,7 @@ cuedrive supply step of 0.3 V with the refresh running, gain 1
 .option method=gear reltol=1e-3
 
 * SUPPLIES AND REFERENCES
-Vdd vdd 0 pwl(0 {vdd} {t_step} {vdd} {t_step+t_ramp} {vdd_final})
+Vdd vdd 0 pwl(0 {vdd_start} {t_step} {vdd_start} {t_step+t_ramp} {vdd_final})
 Vddd vddd 0 {vddd}
 Vmid mid_src 0 1.3
 Rmid mid_src vmid 10
