@@ -6,7 +6,7 @@ TYPICAL_BENCHES := loop thd noise step offset idd transfer overload sequence sta
 
 .PHONY: all deps test signoff check typical clean
 
-all: tables rtl
+all: tables rtl layout
 
 deps: build/deps.stamp
 

@@ -175,6 +175,18 @@ def wide_spacing(layout, top):
     return counts
 
 
+def check_netlist(path, cell):
+    """The drawn top cell must be the netlist's subcircuit, so the figures belong to that block."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RulesError(f"cannot read netlist {path}: {error.strerror}") from None
+    names = {line.split()[1] for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if cell not in names:
+        raise RulesError(f"netlist {path} defines no subcircuit {cell}")
+
+
 # OUTPUT
 
 def number(value):
@@ -187,10 +199,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and wide-metal spacing on a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, by default the file's only top cell")
+    parser.add_argument("--netlist", help="a SPICE netlist that must define the top cell as a subcircuit")
     args = parser.parse_args(argv)
 
     try:
         layout, top = load(args.gds, args.top)
+        if args.netlist:
+            check_netlist(args.netlist, top.name)
     except RulesError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2

@@ -385,3 +385,23 @@ def test_two_top_cells_need_a_name(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "--top" in result.stderr
+
+
+@pytest.mark.parametrize("subckt, passes", [("cuedrive_core", True), ("cuedrive_bias", False)])
+def test_netlist_must_define_the_top_cell(tmp_path, subckt, passes):
+    path = draw(tmp_path / "core.gds", nplus(0, 0, 2, 2) + tie(10, 0, 12, 2))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* cells\n.subckt {subckt} a b\nR1 a b 1k\n.ends {subckt}\n")
+    result = run_script(path, "--netlist", netlist)
+    assert (result.returncode == 0) == passes, result.stderr
+    assert (result.stdout != "") == passes
+    if not passes:
+        assert "cuedrive_core" in result.stderr
+
+
+def test_missing_netlist(tmp_path):
+    path = draw(tmp_path / "core.gds", nplus(0, 0, 2, 2))
+    result = run_script(path, "--netlist", tmp_path / "none.spice")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "none.spice" in result.stderr
