@@ -161,3 +161,105 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        reference, since a co-simulated run takes one analysis only, and fails when out or the
        supply current never enters a 1 mV and 2% band or leaves it later than 1 us after hold
        ends. With a 16-cycle hold the run fails.
+
+Second round: the level shift's memory
+--------------------------------------
+
+The first build showed that Cb keeps V1 - vbo from the end of hold (C1 and C2 above). A current
+monitor with a re-hold from the logic was reviewed from the specification and the plan alone and
+rejected on DR12 to DR16. The switched-capacitor refresh of Cb towards a replica rt was then
+reviewed the same way (DR17 to DR22) and built. The figures come from the sign-off run of the
+schematic at all five corners unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 17 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR12
+     - M10's gate follows V1 above a few hertz, so a monitor on g10 carries half the load current
+       and a large signal keeps a qualification count re-holding.
+     - high
+     - No current monitor. The refresh shares a capacitor charged to rt - vbo, which carries no
+       signal, across Cb.
+     - Rows supply_step_signal_idd (5 kHz sine on the input); bench thd_clocked (make thd-clocked).
+     - SS_SIGNAL_STATUS
+   * - DR13
+     - A replica small enough for 2 uA has 14 mV of threshold sigma, so a comparator on it faults
+       at the right Iq for many parts.
+     - high
+     - No comparator. The refresh error is charge injection, and rt is a replica of M9 and M10
+       at a twelfth to a sixteenth of their width.
+     - Mismatch runs of the idd bench (30 seeds, outside CI) and row offset_sigma.
+     - IQ_SPREAD_STATUS
+   * - DR14
+     - A window of 15% never corrects a 30 mV supply step, and a re-hold with a signal present
+       stores the signal's instantaneous level.
+     - medium
+     - The refresh drives Cb to rt - vbo continuously, and the signal does not enter the target.
+     - Rows supply_step_idd and supply_step_signal_idd, both step directions.
+     - SS_STATUS
+   * - DR15
+     - A re-hold during an overload stores the clamped level, so Iq is far off after release.
+     - medium
+     - No re-hold. The clamp keeps the pseudo-resistors off, and the refresh corrects what an
+       overload leaves.
+     - Rows overload_recovery (20 us) and long_overload_idd (100 us each way).
+     - LO_STATUS
+   * - DR16
+     - Recovery counted in clock cycles takes longer at a slow clock than the 35 us budget.
+     - medium
+     - tau = Cb/(f_ref Cs) scales with the clock, so the datasheet states 25 MHz as the lowest
+       clock, and the Iq benches run at it.
+     - Benches supply_step, low_input_hold, long_overload and ramp at 25 MHz.
+     - Met at 25 MHz, see DR14, DR15 and C2.
+   * - DR17
+     - With the clamp's r1 as the target, an overload pushes the first stage's current into r1,
+       which moves it, and the refresh carries Cb there.
+     - high
+     - A dedicated target replica rt that the clamp does not touch. r1 keeps about 8.7 uA at tt,
+       more than the 6.2 uA tail that the first stage can push.
+     - Rows overload_recovery and long_overload_idd.
+     - See DR15.
+   * - DR18
+     - Injection error is q/Cs, and asymmetric shifter edges put the g10 switch's whole charge on
+       g10.
+     - medium
+     - PMOS switches on the V1 and rt side, NMOS on g10 and vbo; the g10 side ends a clock before
+       the V1 side through its own shifter. Cs is 0.29 pF.
+     - Row idd against the refresh-settled current; the Iq benches' reference drivers.
+     - INJ_STATUS
+   * - DR19
+     - A ripple at f_ref of -80 dBc of the 1 Vpp sine, folded into the band by a sampling ADC,
+       takes the dynamic range under 80 dB.
+     - medium
+     - Ripple at most 10 uV rms on out at gain 8, in a transient.
+     - Row refresh_ripple (bench ripple, gain 8, refresh at 50 MHz).
+     - RIPPLE_STATUS
+   * - DR20
+     - Each phase edge costs many time steps, so a clocked THD record runs for minutes to hours.
+     - medium
+     - One clocked THD run was timed at tt. The THD rows run with the clock stopped in its
+       sharing state, and the clocked record is the make target thd-clocked.
+     - Bench thd_clocked (make thd-clocked), CI wall time in the README.
+     - THD_STATUS
+   * - DR21
+     - A replica at another drain voltage and current density gives M9 and M10 unequal currents
+       at V1 = rt, so Iq drifts after every hold.
+     - medium
+     - Hold is the refresh at clk/5, one target. rt has a cascode that holds its NMOS drain near
+       out, and its PMOS is sized for its short drain. The Iq rows take their reference from a
+       driver whose refresh has settled.
+     - Rows startup, ramp_idd and supply_step_idd at every corner.
+     - DR21_STATUS
+   * - DR22
+     - The top carried no refresh phases and only five shifters.
+     - low
+     - The top has the three phase pins and seven shifters.
+     - Benches sequence, startup and ramp, which run the phases from the logic.
+     - DR22_STATUS
