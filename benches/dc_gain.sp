@@ -48,7 +48,9 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 
 * GAINS
 * The input moves 0.4 V/gain either side of mid-scale, so out spans 0.9 to 1.7 V at every gain.
-* Each gain is taken against vmid at its pin.
+* Each gain is taken against vmid at its pin. Each sweep starts at mid-scale, whose operating point
+* converges where one at the edge of the range once did not. A start with out more than 0.1 V from
+* vmid, far beyond gain 8 times the offset, fails the run.
 .control
 set num_threads=1
 let ideal = vector(4)
@@ -57,6 +59,12 @@ let ideal[1] = 2
 let ideal[2] = 4
 let ideal[3] = 8
 let gain_error = vector(4)
+let out_up = vector(4)
+let in_up = vector(4)
+let out_down = vector(4)
+let in_down = vector(4)
+let off_mid = vector(8)
+let failures = 0
 let j = 0
 while j < 4
   let code = ideal[j]
@@ -66,19 +74,33 @@ while j < 4
   alter vsel8 dc = vddd*(code = 8)
   let low = 1.3 - 0.4/code
   let high = 1.3 + 0.4/code
-  let span = high - low
-  dc vin $&low $&high $&span
-  let out_rel = v(out) - v(vmid)
-  let in_rel = v(inp) - v(vmid)
-  let measured = (out_rel[1] - out_rel[0])/(in_rel[1] - in_rel[0])
-  let gain_error[j] = 100*abs(measured/code - 1)
+  let step_up = high - 1.3
+  let step_down = low - 1.3
+  dc vin 1.3 $&high $&step_up
+  let out_up[j] = v(out)[1] - v(vmid)[1]
+  let in_up[j] = v(inp)[1] - v(vmid)[1]
+  let off_mid[2*j] = v(out)[0] - v(vmid)[0]
+  dc vin 1.3 $&low $&step_down
+  let out_down[j] = v(out)[1] - v(vmid)[1]
+  let in_down[j] = v(inp)[1] - v(vmid)[1]
+  let off_mid[2*j+1] = v(out)[0] - v(vmid)[0]
   let j = j + 1
 end
+let k = 0
+while k < 4
+  let gain_error[k] = 100*abs((out_up[k] - out_down[k])/(in_up[k] - in_down[k])/ideal[k] - 1)
+  let k = k + 1
+end
+let failures = vecmax(abs(off_mid)) gt 0.1
 let dc_err_g1_pct = gain_error[0]
 let dc_err_g2_pct = gain_error[1]
 let dc_err_g4_pct = gain_error[2]
 let dc_err_g8_pct = gain_error[3]
 let dc_err_pct = vecmax(gain_error)
+if failures > 0
+  echo "ERROR: out lies more than 0.1 V from vmid at a mid-scale operating point"
+  quit 1
+end
 echo "dc_err_g1_pct = $&dc_err_g1_pct"
 echo "dc_err_g2_pct = $&dc_err_g2_pct"
 echo "dc_err_g4_pct = $&dc_err_g4_pct"

@@ -12,8 +12,9 @@ cuedrive slow power-up, supply current after a 1 ms ramp with the control logic 
 * still rises and the refresh alone must carry Cb to the final level. The supply current is
 * averaged over avg_periods refresh periods centred at settle after the ramp, and the record ends
 * two clocks after them. fclk is the lowest clock at which the refresh must recover Iq, and run_div
-* is the logic's own.
-.param ramp_time=1m release={ramp_time*3.0/vdd} settle=35u edge=1n
+* is the logic's own. The ramp ends 70 ns past a whole millisecond: ending it on a clock edge
+* collapsed the time step there at ff_hot.
+.param ramp_time=1.00007m release={ramp_time*3.0/vdd} settle=35u edge=3n
 .param fclk=25meg run_div=32 tclk={1/fclk} avg_periods=4 quiet=10u max_step=50n
 .param stop={ramp_time + settle + (avg_periods*run_div/2 + 2)*tclk}
 
@@ -135,6 +136,9 @@ let idd_after = (charge[window_start] - charge[window_end])/(avg_periods*span)
 
 * REFERENCE
 * The reference values are averaged over the whole refresh periods that fit in the quiet stretch.
+* The refresh kicks on out and the edges' current spikes leave about 20 uV and 0.5% between period
+* averages even when settled, so the reference counts as still only within 100 uV and 1%, a tenth
+* of the row.
 let failures = 0
 let periods = floor(quiet/span)
 let first = points - 1 - periods*run_div
@@ -144,7 +148,7 @@ let idd_ref = (charge_ref[first] - charge_ref[points-1])/(periods*span)
 let at_end = centre ge t_quiet + span/2 - tclk/2
 let ref_out_drift = vecmax(out_ref_run*at_end - 1e9*(1 - at_end)) - vecmin(out_ref_run*at_end + 1e9*(1 - at_end))
 let ref_idd_drift = vecmax(idd_ref_run*at_end - 1e9*(1 - at_end)) - vecmin(idd_ref_run*at_end + 1e9*(1 - at_end))
-if ref_out_drift > 10u | ref_idd_drift > 1m*abs(idd_ref)
+if ref_out_drift > 100u | ref_idd_drift > 10m*abs(idd_ref)
   echo "ERROR: the reference driver still moves at the end, $&ref_out_drift V and $&ref_idd_drift A"
   let failures = failures + 1
 end

@@ -12,7 +12,7 @@ cuedrive start-up, supply ramp and reset release with the control logic running
 * after release, three times the hold and far short of the 100 us limit, because the refresh edges
 * make each microsecond costly. A departure from the band later than that is not seen here; the
 * Iq benches hold the current for 35 us after their disturbances.
-.param ramp_time=20u release={ramp_time*3.0/vdd} stop={release+45u} edge=1n
+.param ramp_time=20u release={ramp_time*3.0/vdd} stop={release+45u} edge=3n
 .param out_band=1m idd_band=0.02 quiet=10u blank=1u
 .param fclk=50meg run_div=32 tclk={1/fclk}                    ; run_div is the logic's REFRESH_DIV
 

@@ -112,6 +112,27 @@ from the same run, averaged over whole refresh periods.
   mismatch samples (sigma 0.053%), against the 0.1% of the function row. Units of four times the
   area give 0.092% at worst and a sigma of 0.025% (dc_gain bench, 30 samples, schematic).
 
+- **Refresh ripple (open).** Each share moves out at gain 8 by about 0.5 mV for a few hundred
+  nanoseconds, 116 uV rms at tt against the 10 uV row (ripple bench, schematic). When the g10
+  switch opens, its channel charge lands on g10 and, through Cs, on V1, and whichever switch of a
+  pair opens last leaves about 0.4 V of common mode on the floating plates, which flows into V1 and
+  g10 at the next share. A common-mode kick drives M9 and M10 the same way, and the loop at gain 8
+  crosses over near 0.5 MHz, below f_ref. Three attempts are recorded, each a study on copies of
+  the ripple bench at tt and then at the corners (schematic):
+  1. Switches of twice the width: 239 uV, so the ripple follows the switch charge.
+  2. Half-size dummy switches on the complementary shifter outputs, on the plates, on V1 and g10,
+     or delayed by a local inverter: 85 to 332 uV. The shifter's out and outb are about 1.25 ns
+     apart, so each dummy turns on before its main switch opens and draws its charge from the
+     wrong node.
+  3. Both switches of each pair driven from one shifter output, the PMOS gate through a local
+     inverter, both gates through 300 kOhm of rhigh for slow, equal edges, and the PMOS at L
+     0.55 um to match the NMOS channel charge: 4.1 uV at tt, 5.2 uV at ss_hot and 3.1 uV at
+     ff_cold, but 15.7 uV at ss_cold and 14.3 uV at ff_hot. No single PMOS length balances the
+     charges at every corner, and the scheme drops the g10 side's early opening, which changes the
+     architecture.
+  The row stays open until the whole specification is built. A charge balance that tracks process
+  and supply, or a refresh that shares only in a gap of the ADC's sampling, are the next cases.
+
 ## Simulator and co-simulation notes
 
 - **Clock counted twice.** An adc_bridge with in_low below in_high passes an unknown level between
@@ -139,20 +160,15 @@ from the same run, averaged over whole refresh periods.
 
 ## Open items
 
-signoff/pending lists the rows and the parts of the plan that are not built or not run yet,
-each with its reason, and the sign-off run prints it after its verdict. The sign-off run of the
-schematic also shows three gaps, which the review table carries under DR4, C1 and C2.
+signoff/pending lists the rows and the parts of the plan that are not built yet, each with its
+reason, and the sign-off run prints it after its verdict.
 
-- The DC loop gain at gain 8 misses our 84 dB budget at the hot corners (signoff run, schematic,
-  79.6 dB at ss_hot and 62.7 dB at ff_hot, read at 0.1 Hz). At 125 C the pseudo-resistors fall to
-  about 2e10 Ohm, so below a few hertz M10's gate no longer follows V1, and the clamp diodes leak
-  into V1. The transfer bench, which settles for microseconds, stays within the row. A level held
-  for seconds at 125 C would show the lower loop gain.
-- A 0.3 V supply step after hold moves M9 and M10 together, because Cb keeps its old level
-  (signoff run, schematic: the supply current ends 117% high at tt after a rise and 43% low at
-  ff_cold after a fall). Hold should be asserted again after a supply change.
-- A power-up with inp held at 0 V leaves Cb charged against the clamped V1, and the supply
-  current ends 22 to 25% low (signoff run, schematic). Clamp conduction should hold off the end
-  of hold. Both fixes change the architecture and wait for their review.
+- The refresh ripple misses its row (above). It also puts about 0.5 mV kicks on out at gain 1, which
+  the transfer and sequence benches step around by averaging over whole refresh periods.
+- Overload recovery is slower than before the refresh: the clamped V1 and g10 leave Cb about
+  14 mV off through the parasitic charge of the floating plates, and the refresh takes it back.
+  The row holds, with the figures in the README.
+- The phase margin at gain 1, 125 pF, on the extracted core is close to its row at ff_hot, because
+  the core's wiring adds capacitance on V1 and g10. Shorter V1 and g10 tracks are the first lever.
 
 The review cases and the run that covers each are in the design review table.
