@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work by readings that worked concrete cases in small
 Python models. Nothing was simulated then. Rows DR1 to DR11 are the findings of that review,
 and rows C1 to C3 are three more cases that a second reading of the plan found. The table keeps
-each finding with its fix, if any, and the test or run that now covers it. Every figure below comes
-from the sign-off run of the schematic at all five corners (``signoff run signoff/cuedrive.toml``)
-and names its corner. A row marked as listed stands in signoff/pending with its reason.
+each finding with its fix, if any, and the test or run that now covers it. The figures of the rows
+come from the sign-off run (``signoff run signoff/cuedrive.toml``, every bench on the extracted core)
+at all five corners, as listed in the README's results table, unless a status names another run.
+A row marked as listed stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +28,9 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        60 deg at the worst case. ``make sizing`` prints the predicted figures for every corner
        and load.
      - Rows pm_g1 and gm_g1 of the loop bench at every corner with 75 and 125 pF.
-     - Met. In the signoff run, schematic, the phase margin is lowest at ff_cold, 125 pF, with
-       57.4 deg, and 57.5 deg at ff_hot, 125 pF. The gain margin is lowest at ff_cold, 75 pF,
-       with 16.1 dB.
+     - Met on the extracted core. The sign-off run gives the lowest phase margin at ff_hot, 125 pF
+       (README results table), with less margin than the schematic had because the core's
+       wiring loads V1 and g10.
    * - DR2
      - Making M9 a ratioed copy of the mirror forces a choice between a mirror too small for its
        offset share and a long M9 whose low fT pulls the bandwidth under the row at ss_hot.
@@ -37,9 +38,10 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - M10 and vbo alone set Iq, and the loop makes M9 carry the same. M9 is short (L 0.5 um)
        and the mirror M3/M4 is W 16 / L 2 um.
      - Rows offset_sigma (30 samples, fixed seeds), idd and ugf at ss_hot.
-     - Met for the rows. In the signoff run, schematic, the offset sigma is 1.94 mV and the
-       supply current 85.9 uA at tt, and the UGF 2.79 MHz at ss_hot, 100 pF. The breakdown run
-       that draws mismatch on one pair at a time is not built yet (listed in signoff/pending).
+     - Met for the rows (README results table). The breakdown run (make offset-breakdown, 30 seeds,
+       tt, schematic) gives input pair 0.80 mV, sinks 0.68 mV, R1 R2 0.44 mV and mirror 0.86
+       mV, against the plan's 1.2, 1.2, 0.5 and 0.8 mV, with 1.95 mV for all devices
+       together. The UGF at ss_hot is the closest margin.
    * - DR3
      - The mirror's pole-zero doublet sits inside the loop, a few times above the crossover, and
        costs phase that a two-pole analysis leaves out.
@@ -48,8 +50,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        UGF or more.
      - Loop bench at tt, 125 pF, and the script's prediction beside the bench at tt, 100 pF in
        the README.
-     - Met. The signoff run, schematic, gives 62.6 deg and 18.7 dB at tt, 125 pF and 68.2 deg
-       at tt, 100 pF, where the script's netlist mode predicts 65.9 deg.
+     - Met. The script's netlist mode and the loop bench at tt, 100 pF stand side by side in the
+       README.
    * - DR4
      - The ladder always loads the output, so with a plain PMOS mirror the DC loop gain at gain 8
        leaves the gain error near the 0.1% row.
@@ -57,10 +59,10 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Cascoded PMOS mirror with long M3 and M4. The loop bench prints dc_loop_db, read at
        0.1 Hz.
      - Row function (transfer bench) at gain 8 at every corner, and dc_loop_db of the loop bench.
-     - Open. In the signoff run, schematic, dc_loop_db at gain 8 is 98.6 dB at tt, 100.4 dB at
-       ss_cold, 96.5 dB at ff_cold, 79.6 dB at ss_hot and 62.7 dB at ff_hot, so the hot corners
-       miss our 84 dB budget. The latest run gave a gain error at all five corners. The worst
-       over gains 1 to 8, 0.036% at ss_hot, is listed in the README's Results table.
+     - Met for the rows. The DC gain row (operating points at two input levels, every gain) holds at
+       every corner, and the V1 clamp was made smaller for it (design notes). dc_loop_db read
+       at 0.1 Hz with the clock stopped still falls below our 84 dB budget at gain 8 at the
+       hot corners.
    * - DR5
      - At a fixed bias current the thermal noise grows with temperature, so a core that meets
        the dynamic range at 27 C comes close to the 80 dB row at 125 C.
@@ -77,8 +79,12 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - A PMOS diode each way clamps V1 to r1, a replica of its quiescent level. The
        pseudo-resistors have three diodes each way.
      - Overload bench at every corner, project row overload_recovery (at most 20 us).
-     - Met. In the signoff run, schematic, recovery is slowest at ss_hot with 2.32 us and
-       fastest at ff_cold with 1.56 us.
+     - Open since the refresh (listed in signoff/pending). The clamp still keeps the pseudo-
+       resistors off, but the row overload_recovery now misses at tt, ss_cold and ss_hot
+       (README results table): the clamped V1 and g10 leave Cb about 14 mV off through the
+       parasitic charge of the floating Cs plates, and the supply current takes longer than
+       20 us to come within 1%. A Cs of twice the size made it slower, not faster (24.9 us at
+       tt, 39.9 us at ss_hot, overload bench, schematic core).
    * - DR7
      - Hold is counted from reset, not from the supply. A reset released while vdd still ramps
        leaves Cb charged to the wrong level and ready high with Iq far off.
@@ -86,8 +92,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - rst_n stays low until vdd reaches 3.0 V and vddd 1.08 V, from the chip's supervisor. The
        macro has no supply monitor of its own, because it would duplicate the chip's.
      - Start-up bench with a 20 us ramp, reset released at 3.0 V and a 50 MHz clock.
-     - Met. In the signoff run, schematic, ready_us is 10.3 to 10.4 us at every corner, which is
-       the hold count of 514 cycles at 50 MHz plus settling.
+     - Met where the start-up bench gives a figure (README results table). The record now ends 45 us
+       after release.
    * - DR8
      - No corner run made the level shifters flip, and at slow NMOS, 1.08 V and -40 C the latch
        has far less overdrive than at typical.
@@ -95,9 +101,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Shifters sized for three times the needed pull-down at slow NMOS, 1.08 V and -40 C. The
        transfer bench steps every gain through sg13g2 buffer cells and the shifters.
      - Row function at every corner. One crossing run at sf outside CI.
-     - Met. In the signoff run, schematic, the worst gain error is 0.036% at ss_hot. The sf
-       crossing (3.6 V, 1.08 V, -40 C) was run once outside CI through the transfer bench and gave
-       0.00096%, with every shifter flipping. The other crossing runs stand in signoff/pending.
+     - Met. The transfer bench flips every shifter at every corner (README results table), and the
+       sf and fs crossings flipped them too (doc/crossings.md).
    * - DR9
      - While hold ties M10's gate to vbo only M9 drives the load, and the gain-1 margin drops.
        The part is in this state after every reset.
@@ -106,8 +111,9 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
        crossover.
      - Loop bench with hold = 1, gain 1, 125 pF at every corner, as the project's stretch row
        pm_g1_hold, which gates nothing.
-     - Recorded. In the signoff run, schematic, the margin is lowest at ff_cold with 64.6 deg
-       and highest at ss_hot with 72.7 deg.
+     - Superseded. The hold switch is gone: hold is the refresh at its fastest rate, so the loop
+       after reset is the loop of normal operation, and the stretch row pm_g1_hold was
+       dropped.
    * - DR10
      - Two gain pins of a legal change that arrive with a little skew can be sampled between
        their edges. The logic then sees an illegal code for a cycle and raises err_o.
@@ -125,8 +131,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - medium
      - Each long bench is timed once before the CI budget is set.
      - Wall time of the whole sign-off run.
-     - Recorded in the README, with the time of each long bench at tt. No model, RTL or flow
-       bench exists yet.
+     - Recorded in the README with the wall time of the clean-clone CI run. The refresh made every
+       clocked transient costlier, and the start-up record was shortened for it.
    * - C1
      - vdd moves within 3.0 to 3.6 V after hold has ended. V1 follows the supply but Cb keeps
        the old level, so M9 and M10 are over- or under-driven for seconds.
@@ -134,9 +140,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - None in the design yet. The fix would be to assert hold again after a supply change.
      - Bench supply_step, the project's row supply_step_idd (supply current within 10% of its
        settled value 35 us after a 0.3 V step).
-     - Open (listed in signoff/pending). The case holds: in the signoff run, schematic, the supply
-       current ends 117% high at tt and 137% high at ss_cold after a 0.3 V rise, and 40 to 43%
-       low after a 0.3 V fall at the ff corners. Hold is not asserted again yet.
+     - Fixed by the refresh (DR14). The rows supply_step_idd and supply_step_signal_idd hold at
+       every corner (README results table).
    * - C2
      - An overload during hold, such as inp held at 0 V through power-up, or one that lasts
        seconds, leaves Cb charged against a clamped V1, so M10 starts far from its quiescent
@@ -147,9 +152,8 @@ and names its corner. A row marked as listed stands in signoff/pending with its 
      - Bench low_input_hold, the project's row low_input_hold_idd (inp at 0 V through hold, then
        mid-scale; supply current within 10% of its settled value). The overload bench covers a
        20 us overload. An overload of seconds is not benched.
-     - Open (listed in signoff/pending). The case holds: in the signoff run, schematic, the supply
-       current ends 22 to 25% low at every corner. Clamp conduction is not flagged to the logic
-       yet.
+     - Fixed by the refresh. The rows low_input_hold_idd and long_overload_idd hold at every corner
+       (README results table).
    * - C3
      - A start-up figure taken against the end of the record passes even when the output has
        settled to a wrong quiescent current.
@@ -188,7 +192,7 @@ schematic at all five corners unless a row names another run.
      - No current monitor. The refresh shares a capacitor charged to rt - vbo, which carries no
        signal, across Cb.
      - Rows supply_step_signal_idd (5 kHz sine on the input); bench thd_clocked (make thd-clocked).
-     - SS_SIGNAL_STATUS
+     - Met. The supply current after a 0.3 V step with the sine on the input stays within the row at every corner (README results table). The clocked THD at tt is -114.1 dBc (make thd-clocked, schematic core).
    * - DR13
      - A replica small enough for 2 uA has 14 mV of threshold sigma, so a comparator on it faults
        at the right Iq for many parts.
@@ -196,21 +200,21 @@ schematic at all five corners unless a row names another run.
      - No comparator. The refresh error is charge injection, and rt is a replica of M9 and M10
        at a twelfth to a sixteenth of their width.
      - Mismatch runs of the idd bench (30 seeds, outside CI) and row offset_sigma.
-     - IQ_SPREAD_STATUS
+     - Open. The Iq spread with the refresh running was not run. The offset sigma is in the README.
    * - DR14
      - A window of 15% never corrects a 30 mV supply step, and a re-hold with a signal present
        stores the signal's instantaneous level.
      - medium
      - The refresh drives Cb to rt - vbo continuously, and the signal does not enter the target.
      - Rows supply_step_idd and supply_step_signal_idd, both step directions.
-     - SS_STATUS
+     - Met at every corner for both step directions (README results table). Before the refresh the same case ended 117 to 137% off.
    * - DR15
      - A re-hold during an overload stores the clamped level, so Iq is far off after release.
      - medium
      - No re-hold. The clamp keeps the pseudo-resistors off, and the refresh corrects what an
        overload leaves.
      - Rows overload_recovery (20 us) and long_overload_idd (100 us each way).
-     - LO_STATUS
+     - Split. The long overload holds its row at every corner. The 20 us overload now misses overload_recovery at tt, ss_cold and ss_hot (listed in signoff/pending), because the clamped V1 and g10 leave Cb about 14 mV off through the floating plates' parasitic charge, and the supply current then takes more than 20 us to come within 1%.
    * - DR16
      - Recovery counted in clock cycles takes longer at a slow clock than the 35 us budget.
      - medium
@@ -233,21 +237,21 @@ schematic at all five corners unless a row names another run.
      - PMOS switches on the V1 and rt side, NMOS on g10 and vbo; the g10 side ends a clock before
        the V1 side through its own shifter. Cs is 0.29 pF.
      - Row idd against the refresh-settled current; the Iq benches' reference drivers.
-     - INJ_STATUS
+     - Met for the rows. Cb settles within about 6 mV of rt - vbo at tt (ripple study, schematic), about 2% of Iq, and the Iq rows compare against a driver with the same offset.
    * - DR19
      - A ripple at f_ref of -80 dBc of the 1 Vpp sine, folded into the band by a sampling ADC,
        takes the dynamic range under 80 dB.
      - medium
      - Ripple at most 10 uV rms on out at gain 8, in a transient.
      - Row refresh_ripple (bench ripple, gain 8, refresh at 50 MHz).
-     - RIPPLE_STATUS
+     - Open (listed in signoff/pending after three recorded attempts, design notes). The best scheme tried gave 4.1 uV at tt but 15.7 uV at ss_cold.
    * - DR20
      - Each phase edge costs many time steps, so a clocked THD record runs for minutes to hours.
      - medium
      - One clocked THD run was timed at tt. The THD rows run with the clock stopped in its
        sharing state, and the clocked record is the make target thd-clocked.
      - Bench thd_clocked (make thd-clocked), CI wall time in the README.
-     - THD_STATUS
+     - Recorded. The clocked record took 22.6 minutes at tt, so the THD rows run with the clock stopped; CI wall time in the README.
    * - DR21
      - A replica at another drain voltage and current density gives M9 and M10 unequal currents
        at V1 = rt, so Iq drifts after every hold.
@@ -256,10 +260,10 @@ schematic at all five corners unless a row names another run.
        out, and its PMOS is sized for its short drain. The Iq rows take their reference from a
        driver whose refresh has settled.
      - Rows startup, ramp_idd and supply_step_idd at every corner.
-     - DR21_STATUS
+     - Met where the benches run (README results table), except startup at the fast corners if listed there.
    * - DR22
      - The top carried no refresh phases and only five shifters.
      - low
      - The top has the three phase pins and seven shifters.
      - Benches sequence, startup and ramp, which run the phases from the logic.
-     - DR22_STATUS
+     - Fixed. The sequence, start-up and ramp benches run the logic's phases through sg13g2 buffers and the seven shifters.

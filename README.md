@@ -1,8 +1,8 @@
 # cuedrive
 
-cuedrive is a programmable-gain driver for capacitive loads in IHP SG13G2. It takes a sensor signal around a 1.3 V mid-scale and drives a pad, a board trace and an ADC sampling network of 75 to 125 pF with a non-inverting gain of 1, 2, 4 or 8. It runs from 3.0 to 3.6 V over -40 to 125 C and draws about 86 uA at 3.3 V.
+cuedrive is a programmable-gain driver for capacitive loads in IHP SG13G2. It takes a sensor signal around a 1.3 V mid-scale and drives a pad, a board trace and an ADC sampling network of 75 to 125 pF with a non-inverting gain of 1, 2, 4 or 8. It runs from 3.0 to 3.6 V over -40 to 125 C and draws about 62 uA at 3.3 V.
 
-The amplifier is a two-stage class-AB design with recycling current-buffer Miller compensation. The rppd-degenerated NMOS sinks of the PMOS folded-cascode first stage also serve as the current buffer: the cap_cmim Cc runs from the output to the source of M8, so compensation costs no extra device or current. The output stage is a PMOS common-source device driven directly from the first stage and an NMOS device driven through a cap_cmim level shift, biased by diode pseudo-resistors and a hold switch.
+The amplifier is a two-stage class-AB design with recycling current-buffer Miller compensation. The rppd-degenerated NMOS sinks of the PMOS folded-cascode first stage also serve as the current buffer: the cap_cmim Cc runs from the output to the source of M8, so compensation costs no extra device or current. The output stage is a PMOS common-source device driven directly from the first stage and an NMOS device driven through a cap_cmim level shift Cb. A switched capacitor refreshes Cb towards a replica of the first stage's quiescent level, clocked by the control logic, so the quiescent current recovers after a supply step, a power-up with the input low or an overload.
 
 ```
                           vdd 3.3 V
@@ -11,55 +11,67 @@ The amplifier is a two-stage class-AB design with recycling current-buffer Mille
                                                              v
   inp -----------------------------------> [core] ----------+--- out ---> [load] pad, trace, ADC
                               inn -------> PMOS folded cascode, recycling current buffer,
-                               ^           class-AB output, V1 clamp, hold switch
-                               |                 ^ hold
+                               ^           class-AB output, V1 clamp, Cb refresh
+                               |                 ^ refresh phases (3.3 V)
                         [4 gain switches] <---- out, t2, t4, t8 ---- [ladder 4R 2R R R] ---- vmid 1.3 V
                                ^ en, enb (3.3 V)
-                        [5 level shifters]
-                               ^ sel1 sel2 sel4 sel8 hold (1.2 V)
+                        [7 level shifters]
+                               ^ sel1 sel2 sel4 sel8, phv1 phg10 phpre (1.2 V)
   clk, rst_n, gain[3:0] ---> [cuedrive_ctrl, SystemVerilog on vddd]
 ```
 
+The control logic runs the refresh every 5 clocks while hold lasts after reset and every 32 clocks after it. The clock must run, at 25 MHz at least, for the quiescent current to recover within 35 us of a disturbance.
+
 ## Results
 
-Every figure below is from the transistor-level schematic, simulated by `signoff run signoff/cuedrive.toml` at all five corners of the locked corner set (tt 3.3 V 27 C; ss 3.0 V at -40 and 125 C; ff 3.6 V at -40 and 125 C, with resistors and capacitors at their matching corners). No layout is drawn yet, so no figure is from an extracted netlist.
+RESULTS_TABLE
 
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 62.6 deg (125 pF) | 57.4 deg, ff_cold 125 pF |
-| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.8 dB (75 pF) | 16.1 dB, ff_cold 75 pF |
-| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 3.95 MHz | 2.79 MHz, ss_hot |
-| Phase margin, gains 2, 4, 8 | at least 50 deg | 70.8 deg (gain 2, 125 pF) | 65.8 deg, ff_cold |
-| Gain margin, gains 2, 4, 8 | at least 10 dB | 17.1 dB (gain 2, 75 pF) | 16.3 dB, ff_cold |
-| THD, 5 kHz, 2 Vpp, gain 4, 100 pF | at most -70 dBc | -111.6 dBc | -93.0 dBc, ff_hot |
-| THD, 1 kHz, 1 Vpp, gain 1 (stretch) | at most -80 dBc | -137.6 dBc | -111.2 dBc, ff_hot |
-| Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.1 dB | 81.6 dB, ss_hot |
-| Settling to 0.1 %, 0.8 to 1.8 V step | at most 2 us | 0.46 us | 0.56 us, ss_hot |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.94 mV | (tt only) |
-| Supply current, 3.3 V, 27 C | at most 120 uA | 85.9 uA | (tt only) |
-| Overload recovery, gain 8, project row | at most 20 us | 1.92 us | 2.32 us, ss_hot |
-| THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot |
-| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0016 % | 0.036 %, ss_hot |
-| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.0015 % | (tt only) |
-| Reset release to output and supply current settled | at most 100 us | 10.4 us | 10.4 us, ff_hot |
-| Supply current after a 0.3 V supply step, project row | within 10 % | 117 % high, not met | 137 %, ss_cold |
-| Supply current after power-up with inp at 0 V, project row | within 10 % | 24 % low, not met | 25 %, ff_cold |
+### Supply current
 
-The rows that are not met yet, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason. Among them are the two supply-current rows above, which show that Cb keeps a stale charge after a supply step or a power-up with the input at 0 V, the Verilog-A model, the logic's sign-off bench and flow, and the drawn core.
+The supply current at 3.3 V, 27 C and tt is 62.4 uA (`signoff sim signoff/cuedrive.toml idd --corner tt`, schematic core, with the refresh running at 50 MHz). Its split, averaged over whole refresh periods in the same run:
+
+| Block | Current |
+|---|---|
+| Output stage, M9 and M10 | 24.7 uA |
+| First stage, tail and mirror branches | 19.2 uA |
+| Bias distribution | 5.9 uA |
+| V1 clamp replica | 8.7 uA |
+| Refresh target replica | 2.1 uA |
+| Level shifters, gates and the rest | 1.5 uA |
+
+### Mismatch
+
+From 30 fixed-seed mismatch samples at tt, schematic:
+
+| Figure | Run | Spread |
+|---|---|---|
+| Input offset | row offset_sigma of the sign-off run | OFFSET_SIGMA |
+| Offset by matched group | `make offset-breakdown` | input pair 0.80 mV, sinks M7 M8 0.68 mV, R1 R2 0.44 mV, mirror 0.86 mV, the rest under 0.02 mV each; all devices together 1.95 mV |
+| Gain error at DC, gain 8 (the ladder's units) | `signoff sim signoff/cuedrive.toml dc_gain --corner tt --samples 30` before the core was drawn | sigma 0.025 %, worst 0.092 % |
+
+The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every device drawn at once. Each group draws its own 30 samples, so each sigma carries about 13 % of sampling error, which does not cover the whole gap. The spread of the quiescent current with the refresh running was not run this time.
+
+### Layout
+
+`make layout` draws the core with `layout/cuedrive_core.py` (gdstk, with the kit's KLayout PCells for the devices) into `build/gds/cuedrive_core.gds`: 125.9 um by 96.9 um, 12,205 um2. The input pair is interleaved ABBAABBA with dummies at both ends, M7/M8, M3/M4 and R1/R2 stand side by side with dummies, and tap strips and well ties surround every row. `signoff run signoff/cuedrive_core.toml` checks it in the kit's KLayout DRC deck and netgen LVS, runs the project's own LU.b and wide-metal measurement (`layout/rules.py`) and the loop with the extracted core, and catches the planted layout fault. `signoff/cuedrive.toml` simulates the extracted core in every bench. `layout/cuedrive_core.png` was made by `make layout-png`.
+
+![core layout](layout/cuedrive_core.png)
 
 ### Sizing script against the loop bench
 
-`make sizing` sizes the core from gm/ID tables that `make tables` sweeps in ngspice, following "Micropower Two-Stage Amplifier Employing Recycling Current-Buffer Miller Compensation" (Section II, eqs. 3, 4, 9 and 10). `python3 design/size_core.py --tables build/gmid/tables.npz --netlist circuits/cuedrive_core.spice` predicts the loop of the netlist as drawn. At tt, gain 1, 100 pF:
+`make sizing` sizes the core from gm/ID tables that `make tables` sweeps in ngspice, following "Micropower Two-Stage Amplifier Employing Recycling Current-Buffer Miller Compensation" (Section II, eqs. 3, 4, 9 and 10). `python3 design/size_core.py --tables build/gmid/tables.npz --netlist circuits/cuedrive_core.spice` predicts the loop of the netlist as drawn, with the refresh switches left out. At tt, gain 1, 100 pF:
 
-| Quantity | Script (model) | Loop bench (schematic) |
+SIZING_TABLE
+
+The loop bench measures the loop gain by Tian's double injection, and the loopfit entry fits the form of eq. 1 with one extra real pole to it (`meas/polefit.py`), from the dominant pole up to five times the unity-gain frequency. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
+
+### Outside the sign-off run
+
+| Run | Command | Result |
 |---|---|---|
-| Complex pole pair | 11.2 MHz, damping 0.81 | 14.4 MHz, damping 0.77 (fit) |
-| LHP zero | 17.9 MHz | not resolved |
-| Unity-gain frequency | 3.94 MHz | 3.95 MHz |
-| Phase margin | 65.9 deg | 68.2 deg |
-| Gain margin | 19.1 dB | 17.8 dB |
-
-The loop bench measures the loop gain by Tian's double injection, and the loopfit entry fits the form of eq. 1 with one extra real pole to it (`meas/polefit.py`), from the dominant pole up to five times the unity-gain frequency. The fitted zero lands near 77 MHz, far above the top of that band, where the data cannot tell it from the parasitic poles, so it is not quoted; a separate fit of the same tt data with the zero held at the predicted 17.9 MHz moved the pair to 12.7 MHz, damping 0.80, with the same fit quality. The pair is therefore good to about 10 %. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
+| THD with the refresh running at 50 MHz, gain 4, 5 kHz, 2 Vpp, tt, schematic core | `make thd-clocked` | -114.05 dBc (HD2 -114.8, HD3 -122.5 dBc), 22.6 minutes of wall time |
+| Crossings of the ranges | `make crossings` | doc/crossings.md |
+| Offset by matched group | `make offset-breakdown` | above |
 
 ## Set-up
 
@@ -81,15 +93,7 @@ make check
 
 ## Run times
 
-Timed once on this 8-core machine:
-
-| Run | Time |
-|---|---|
-| thd at gain 4, 5 kHz, tt (ngspice alone) | 10.8 s |
-| thd at gain 1, 1 kHz, tt (ngspice alone) | 11.9 s |
-| sequence at tt (`signoff sim`, co-simulation) | 14 s |
-| startup at tt (`signoff sim`, co-simulation) | 18 s |
-| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 1 min 17 s wall, 7.7 CPU minutes |
+RUN_TIMES
 
 ## Layout of the project
 
@@ -97,9 +101,11 @@ Timed once on this 8-core machine:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top `cuedrive.spice` |
 | rtl/ | `cuedrive_ctrl.sv` and its co-simulation wrapper |
-| benches/ | plain ngspice decks, one a bench |
+| benches/ | plain ngspice decks, one a bench, with the refresh-phase stand-in and the reference driver they include |
 | meas/ | THD and settling measurements and the post scripts that the benches call |
-| design/ | gm/ID sweep, table builder and sizing script |
+| design/ | gm/ID sweep, table builder, sizing script and the offset breakdown |
+| layout/ | the core's gdstk script, its PCell reader, the project's rule measurement and the layout picture |
+| mk/ | make fragments, and the configurations of the runs outside the sign-off run (clocked THD, crossings) |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | tests/ | pytest suites; tests/cases/ holds inputs the project wrote itself |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the crossings |
