@@ -260,7 +260,7 @@ schematic at all five corners unless a row names another run.
        out, and its PMOS is sized for its short drain. The Iq rows take their reference from a
        driver whose refresh has settled.
      - Rows startup, ramp_idd and supply_step_idd at every corner.
-     - Met where the benches run (README results table), except startup at the fast corners if listed there.
+     - Split. supply_step_idd holds at every corner (README results table); startup at ss_hot, ff_cold and ff_hot and ramp_idd give no figure in the CI run and are listed in signoff/pending.
    * - DR22
      - The top carried no refresh phases and only five shifters.
      - low

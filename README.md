@@ -24,7 +24,35 @@ The control logic runs the refresh every 5 clocks while hold lasts after reset a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the clean-clone CI run of this change (`bash .ci/run`, which runs `signoff run signoff/cuedrive.toml` and `signoff run signoff/cuedrive_core.toml`) at the five corners of the locked corner set (tt 3.3 V 27 C; ss 3.0 V at -40 and 125 C; ff 3.6 V at -40 and 125 C, with resistors and capacitors at their matching corners). Every bench simulates the extracted core, with bias, ladder, gates, shifters and load from their schematics.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 59.4 deg (125 pF) | 51.4 deg, ff_hot 125 pF |
+| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.9 dB (75 pF) | 16.2 dB, ff_cold 75 pF |
+| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.05 MHz | 2.59 MHz, ss_hot |
+| Phase margin, gains 2, 4, 8 | at least 50 deg | 62.2 deg (gain 2, 125 pF) | 54.3 deg, ff_cold gain 2 |
+| Gain margin, gains 2, 4, 8 | at least 10 dB | 14.0 dB (gain 2, 125 pF) | 12.1 dB, ff_cold gain 2 |
+| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh stopped | at most -70 dBc | -113.8 dBc | -92.3 dBc, ff_hot |
+| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch) | at most -80 dBc | -133.0 dBc | -110.6 dBc, ff_hot |
+| Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.0 dB | 81.3 dB, ss_hot |
+| Settling to 0.1 %, 0.8 to 1.8 V step | at most 2 us | no figure, not met | 0.68 us at ss_hot; tt, ff_cold and ff_hot not settled within the band, listed |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.92 mV | (tt only) |
+| Supply current, 3.3 V, 27 C | at most 120 uA | 63.1 uA | (tt only) |
+| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0042 % | 0.088 %, ss_hot |
+| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.0056 % | (tt only) |
+| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.6 us at ss_cold; ss_hot, ff_cold and ff_hot give no figure, listed |
+| Gain error at DC, every gain, project row | at most 0.1 % | 0.0030 % | 0.064 %, ff_hot |
+| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 4.4 % (falling) | 9.3 %, ss_hot falling |
+| The same with a 5 kHz sine on the input, project row | within 10 % | 3.0 % | 6.3 %, ss_hot |
+| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.07 % | 0.64 %, ss_hot |
+| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.04 % | 2.7 %, ss_cold |
+| Supply current 35 us after a 1 ms ramp, project row | within 10 % | no figure (1.1 % with the reference check failing), listed | listed |
+| Overload recovery, 20 us at gain 8, project row | at most 20 us | 21.0 us, not met | 38.9 us, ss_cold; listed |
+| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 215 uV, not met | 302 uV, ff_cold; listed |
+| THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot |
+
+The rows that are not met, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason: the refresh ripple and what it drags along (settling, overload recovery, start-up at three corners, the ramp's reference), the Verilog-A model, the logic's sign-off bench and flow, and the datasheet. The ripple's cause and the three attempts at it are in doc/design_notes.md.
 
 ### Supply current
 
@@ -45,8 +73,8 @@ From 30 fixed-seed mismatch samples at tt, schematic:
 
 | Figure | Run | Spread |
 |---|---|---|
-| Input offset | row offset_sigma of the sign-off run | OFFSET_SIGMA |
-| Offset by matched group | `make offset-breakdown` | input pair 0.80 mV, sinks M7 M8 0.68 mV, R1 R2 0.44 mV, mirror 0.86 mV, the rest under 0.02 mV each; all devices together 1.95 mV |
+| Input offset | row offset_sigma of the CI run, extracted core | sigma 1.92 mV |
+| Offset by matched group | `make offset-breakdown`, schematic core | input pair 0.80 mV, sinks M7 M8 0.68 mV, R1 R2 0.44 mV, mirror 0.86 mV, the rest under 0.02 mV each; all devices together 1.95 mV |
 | Gain error at DC, gain 8 (the ladder's units) | `signoff sim signoff/cuedrive.toml dc_gain --corner tt --samples 30` before the core was drawn | sigma 0.025 %, worst 0.092 % |
 
 The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every device drawn at once. Each group draws its own 30 samples, so each sigma carries about 13 % of sampling error, which does not cover the whole gap. The spread of the quiescent current with the refresh running was not run this time.
@@ -61,7 +89,13 @@ The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every dev
 
 `make sizing` sizes the core from gm/ID tables that `make tables` sweeps in ngspice, following "Micropower Two-Stage Amplifier Employing Recycling Current-Buffer Miller Compensation" (Section II, eqs. 3, 4, 9 and 10). `python3 design/size_core.py --tables build/gmid/tables.npz --netlist circuits/cuedrive_core.spice` predicts the loop of the netlist as drawn, with the refresh switches left out. At tt, gain 1, 100 pF:
 
-SIZING_TABLE
+| Quantity | Script (model) | Loop bench (CI run, extracted core) |
+|---|---|---|
+| Complex pole pair | 12.0 MHz, damping 0.81 | 11.7 MHz, damping 0.77 (fit) |
+| LHP zero | 19.3 MHz | not resolved |
+| Unity-gain frequency | 4.13 MHz | 4.05 MHz |
+| Phase margin | 65.5 deg | 65.6 deg |
+| Gain margin | 19.5 dB | 17.7 dB |
 
 The loop bench measures the loop gain by Tian's double injection, and the loopfit entry fits the form of eq. 1 with one extra real pole to it (`meas/polefit.py`), from the dominant pole up to five times the unity-gain frequency. The script takes the bias currents of the tt operating point from `design/sizing.toml`, so its other corners do not follow the bias.
 
@@ -71,7 +105,7 @@ The loop bench measures the loop gain by Tian's double injection, and the loopfi
 |---|---|---|
 | THD with the refresh running at 50 MHz, gain 4, 5 kHz, 2 Vpp, tt, schematic core | `make thd-clocked` | -114.05 dBc (HD2 -114.8, HD3 -122.5 dBc), 22.6 minutes of wall time |
 | Crossings of the ranges | `make crossings` | doc/crossings.md |
-| Offset by matched group | `make offset-breakdown` | above |
+| Offset by matched group | `make offset-breakdown`, schematic core | above |
 
 ## Set-up
 
@@ -93,7 +127,15 @@ make check
 
 ## Run times
 
-RUN_TIMES
+Timed on this 8-core machine:
+
+| Run | Time |
+|---|---|
+| clocked THD at gain 4, 5 kHz, tt (`make thd-clocked`) | 22.6 min |
+| one ramp run (1 ms, co-simulation) | 10 to 30 min a corner |
+| Whole `.ci/run` on a clean clone, builds, tests and sign-off | CI_WALL |
+
+The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI now takes most of an hour on 8 cores, and the ramp bench at ff_cold runs close to signoff's 30-minute limit for one run. It was not run on 2 cores.
 
 ## Layout of the project
 

@@ -15,11 +15,13 @@ and predicts the loop at every corner and load.
 
 Cb is refreshed by a switched capacitor. rt is a replica of V1's quiescent level (M9 and M10 scaled
 down, with the NMOS drain held near out by a cascode). A 0.29 pF cap_cmim Cs takes rt - vbo on the
-precharge phase and is shared across Cb on the other, so Cb's voltage settles to rt - vbo with
-tau = Cb/(f_ref Cs), about 4.6 refresh periods, whatever the signal. The switched capacitor acts as
-a resistor across Cb, so M10's gate follows V1 down to DC. The logic runs the refresh every 5 clocks
-while hold is high and every 32 clocks after, so tau is 0.46 us in hold and 2.9 us after at a
-50 MHz clock, and 5.9 us at the lowest stated clock of 25 MHz. The three-diode pseudo-resistors
+precharge phase and is shared across Cb on the other, so Cb's voltage settles to rt - vbo whatever
+the signal, with tau = Cb/(f_ref Cs) of 4.6 refresh periods on paper. A 20 fC kick on Cb decayed
+with about 7 periods in the ripple study (schematic, tt), since M10's gate and the plates' own
+capacitance share the charge too. The switched capacitor acts as a resistor across Cb, so M10's
+gate follows V1 down to DC. The logic runs the refresh every 5 clocks while hold is high and every
+32 clocks after, so at a 50 MHz clock tau is about 0.7 us in hold and 4.5 us after, and 9 us at the
+lowest stated clock of 25 MHz. The three-diode pseudo-resistors
 stay as the DC path when the clock stops. The hold switch and its rhigh are gone.
 
 The supply current at 3.3 V, 27 C and tt is 62.4 uA (idd bench, schematic). The split below comes
