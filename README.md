@@ -133,7 +133,7 @@ Timed on this 8-core machine:
 |---|---|
 | clocked THD at gain 4, 5 kHz, tt (`make thd-clocked`) | 22.6 min |
 | one ramp run (1 ms, co-simulation) | 10 to 30 min a corner |
-| Whole `.ci/run` on a clean clone, builds, tests and sign-off | CI_WALL |
+| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 48 min wall (2,889 s) |
 
 The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI now takes most of an hour on 8 cores, and the ramp bench at ff_cold runs close to signoff's 30-minute limit for one run. It was not run on 2 cores.
 
