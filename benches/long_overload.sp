@@ -37,7 +37,7 @@ Vsel4 s4 0 {vddd*(gain==4)}
 Vsel8 s8 0 {vddd*(gain==8)}
 
 * DRIVER
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 .nodeset v(out)=1.3
 

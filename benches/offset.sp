@@ -20,19 +20,17 @@ Vsel2 s2 0 {vddd*(gain==2)}
 Vsel4 s4 0 {vddd*(gain==4)}
 Vsel8 s8 0 {vddd*(gain==8)}
 * The refresh stands still in its sharing state, Cs across Cb.
-Vphv1 pv1 0 {vddd}
-Vphg10 pg10 0 {vddd}
+Vphshare pshare 0 {vddd}
 Vphpre ppre 0 0
 Rsel1 s1 sel1 1k
 Rsel2 s2 sel2 1k
 Rsel4 s4 sel4 1k
 Rsel8 s8 sel8 1k
-Rphv1 pv1 phv1 1k
-Rphg10 pg10 phg10 1k
+Rphshare pshare phshare 1k
 Rphpre ppre phpre 1k
 
 * DRIVER
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre cuedrive
 XLOAD out 0 cuedrive_load cl={cload}
 .nodeset v(out)=1.3
 

@@ -8,7 +8,7 @@ Rmidref midref_src vmidref 10
 Ibiasref 0 ibiasref 5u
 Ribiasref ibiasref 0 10meg
 Rinref ref_in inpref 1k
-XREF vddref 0 vddd inpref vmidref outref ibiasref sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
+XREF vddref 0 vddd inpref vmidref outref ibiasref sel1 sel2 sel4 sel8 phshare phpre cuedrive
 XLOADREF outref 0 cuedrive_load cl=100p
 Lfixref xref.xopen.xcore.g10 xref.xopen.vbo 1e9
 Lfixref1 xref.xopen.xcore.pr1 xref.xopen.vbo 1e9

@@ -41,12 +41,12 @@ aclock 0 clk_d clock
 aadc [rst 0 0 0 g0] [rst_d g3_d g2_d g1_d g0_d] adc
 .model adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 * The bits map onto the wrapper's two vectors, most significant first.
-actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d v1_d g10_d pre_d err_d ready_d] ctrl
+actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d share_d pre_d err_d ready_d] ctrl
 * Icarus cannot step back in time. An output delay longer than the 20 ns longest step lets
 * d_cosim pass every output on without cutting back a step that ngspice has taken, which otherwise
 * ends in a time reversal when the shorter step fails. All outputs move 25 ns later together.
 .model ctrl d_cosim delay=25n simulation="ivlng" sim_args=["$ROOT/build/rtl/cuedrive_ctrl.vvp"]
-adac [s8_d s4_d s2_d s1_d v1_d g10_d pre_d err_d ready_d] [c8 c4 c2 c1 cv1 cg10 cpre err ready] dac
+adac [s8_d s4_d s2_d s1_d share_d pre_d err_d ready_d] [c8 c4 c2 c1 cshare cpre err ready] dac
 .model dac dac_bridge out_low=0 out_high={vddd} t_rise={edge} t_fall={edge}
 
 * BUFFERS ON VDDD
@@ -54,19 +54,17 @@ Rc1 c1 b1 100
 Rc2 c2 b2 100
 Rc4 c4 b4 100
 Rc8 c8 b8 100
-Rcv1 cv1 bv1 100
-Rcg10 cg10 bg10 100
+Rcshare cshare bshare 100
 Rcpre cpre bpre 100
 XB1 sel1 b1 vddd 0 sg13g2_buf_2
 XB2 sel2 b2 vddd 0 sg13g2_buf_2
 XB4 sel4 b4 vddd 0 sg13g2_buf_2
 XB8 sel8 b8 vddd 0 sg13g2_buf_2
-XBV1 phv1 bv1 vddd 0 sg13g2_buf_2
-XBG10 phg10 bg10 vddd 0 sg13g2_buf_2
+XBSHARE phshare bshare vddd 0 sg13g2_buf_2
 XBPRE phpre bpre vddd 0 sg13g2_buf_2
 
 * DRIVER AND LOAD
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 
 * REFERENCE DRIVER
@@ -84,7 +82,7 @@ Ribiasref ibiasref 0 10meg
 Rinref in_src inpref 1k
 Rselref vddd selref 1k
 Roffref offref 0 1k
-XREF vddref 0 vddd inpref vmidref outref ibiasref selref offref offref offref phv1 phg10 phpre cuedrive
+XREF vddref 0 vddd inpref vmidref outref ibiasref selref offref offref offref phshare phpre cuedrive
 XLOADREF outref 0 cuedrive_load cl=100p
 
 * OPERATING-POINT FIXTURE

@@ -27,7 +27,7 @@ Rsel4 s4 sel4 1k
 Rsel8 s8 sel8 1k
 
 * DRIVER
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre cuedrive
 XLOAD out 0 cuedrive_load cl={cload}
 
 * OPERATING-POINT FIXTURE

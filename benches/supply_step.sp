@@ -35,7 +35,7 @@ Rsel4 0 sel4 1k
 Rsel8 0 sel8 1k
 
 * DRIVER
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 .nodeset v(out)=1.3
 

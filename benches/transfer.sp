@@ -53,7 +53,7 @@ XB4 sel4 b4 vddd 0 sg13g2_buf_2
 XB8 sel8 b8 vddd 0 sg13g2_buf_2
 
 * DRIVER AND LOAD
-XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre cuedrive
+XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre cuedrive
 XLOAD out 0 cuedrive_load cl=100p
 
 .csparam start1={start1} settle1={settle1} start2={start2} settle2={settle2} start4={start4} settle4={settle4}

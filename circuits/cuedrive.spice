@@ -3,9 +3,9 @@
 * OPEN-LOOP VIEW
 * inn and fb are separate pins so that the loop bench can break the loop between the
 * transmission gates and the input pair; cuedrive ties them together.
-.subckt cuedrive_open vdd vss vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre inn fb
+.subckt cuedrive_open vdd vss vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre inn fb
 XBIAS vdd vss ibias vbp vbpc vbnc vbn vbo cuedrive_bias
-XCORE vdd vss inp inn out vbp vbpc vbnc vbn vbo phv1b phg10_hv phpre_hv phpreb cuedrive_core
+XCORE vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare_hv phpre_hv cuedrive_core
 XLADDER out vmid t2 t4 t8 vss cuedrive_ladder
 
 * LEVEL SHIFTERS
@@ -13,8 +13,7 @@ XLS1 sel1 en1 enb1 vdd vddd vss cuedrive_lvlshift
 XLS2 sel2 en2 enb2 vdd vddd vss cuedrive_lvlshift
 XLS4 sel4 en4 enb4 vdd vddd vss cuedrive_lvlshift
 XLS8 sel8 en8 enb8 vdd vddd vss cuedrive_lvlshift
-XLSV phv1 phv1_hv phv1b vdd vddd vss cuedrive_lvlshift
-XLSG phg10 phg10_hv phg10b vdd vddd vss cuedrive_lvlshift
+XLSS phshare phshare_hv phshareb vdd vddd vss cuedrive_lvlshift
 XLSP phpre phpre_hv phpreb vdd vddd vss cuedrive_lvlshift
 
 * GAIN SELECTION
@@ -29,13 +28,11 @@ CWFB fb vss 20f                                            ; four gates to the i
 CWT2 t2 vss 10f
 CWT4 t4 vss 10f
 CWT8 t8 vss 10f
-CWPH1 phv1b vss 5f                                         ; shifters to the refresh switches
-CWPH2 phg10_hv vss 5f
-CWPH3 phpre_hv vss 5f
-CWPH4 phpreb vss 5f
+CWPH1 phshare_hv vss 5f                                    ; shifters to the core's gate drivers
+CWPH2 phpre_hv vss 5f
 .ends cuedrive_open
 
 * CLOSED LOOP
-.subckt cuedrive vdd vss vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre
-XOPEN vdd vss vddd inp vmid out ibias sel1 sel2 sel4 sel8 phv1 phg10 phpre inn inn cuedrive_open
+.subckt cuedrive vdd vss vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre
+XOPEN vdd vss vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre inn inn cuedrive_open
 .ends cuedrive

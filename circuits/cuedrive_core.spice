@@ -1,5 +1,5 @@
 * cuedrive_core
-.subckt cuedrive_core vdd vss inp inn out vbp vbpc vbnc vbn vbo phv1b phg10 phpre phpreb
+.subckt cuedrive_core vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre
 
 * INPUT PAIR
 XM0 tail vbp vdd vdd sg13_hv_pmos w=5u l=2u               ; 5 uA tail, four vbp diodes
@@ -58,12 +58,23 @@ XMT10 rtc vbo vss vss sg13_hv_nmos w=1u l=0.5u             ; one vbo unit, M10 o
 
 * CB REFRESH
 * Cs takes rt - vbo on the precharge phase and is shared across Cb on the other, so Cb settles
-* with tau = Cb/(f_ref Cs), 10 clk/5 periods in hold and 6 us at 1.56 MHz. Minimum switches keep
-* the injected charge near 0.2 fC, under 2 mV on Cs. The g10 side opens a clock before the V1
-* side, so its charge stays off g10.
+* with tau = Cb/(f_ref Cs), 10 clk/5 periods in hold and 6 us at 1.56 MHz.
 XCS cst csb cap_cmim w=14u l=14u                          ; 0.29 pF, Cb/4.6
-XSV1 v1 phv1b cst vdd sg13_hv_pmos w=0.3u l=0.4u          ; V1 side
-XSRT rt phpreb cst vdd sg13_hv_pmos w=0.3u l=0.4u         ; rt side
-XSG10 g10 phg10 csb vss sg13_hv_nmos w=0.3u l=0.45u       ; g10 side
-XSBO vbo phpre csb vss sg13_hv_nmos w=0.3u l=0.45u        ; vbo side
+
+* The PMOS and NMOS switch of each pair open and close together, so that their channel charges
+* land on V1 and g10 as a differential step on Cb, which moves M9 and M10 against each other and
+* leaves out nearly still. One phase drives each pair, the PMOS gate through a local inverter, and
+* every gate through rhigh for slow, equal edges.
+XISP shareb phshare vdd vdd sg13_hv_pmos w=0.6u l=0.4u     ; share pair's PMOS gate
+XISN shareb phshare vss vss sg13_hv_nmos w=0.3u l=0.45u
+XIPP preb phpre vdd vdd sg13_hv_pmos w=0.6u l=0.4u         ; precharge pair's PMOS gate
+XIPN preb phpre vss vss sg13_hv_nmos w=0.3u l=0.45u
+XRSN phshare gsn vss rhigh w=0.5u l=100u                   ; about 300 kOhm, 2 to 5 ns edges
+XRSP shareb gsp vss rhigh w=0.5u l=100u
+XRPN phpre gpn vss rhigh w=0.5u l=100u
+XRPP preb gpp vss rhigh w=0.5u l=100u
+XSV1 v1 gsp cst vdd sg13_hv_pmos w=0.3u l=0.55u           ; L balances its channel charge with XSG10's
+XSRT rt gpp cst vdd sg13_hv_pmos w=0.3u l=0.55u
+XSG10 g10 gsn csb vss sg13_hv_nmos w=0.3u l=0.45u         ; minimum switch
+XSBO vbo gpn csb vss sg13_hv_nmos w=0.3u l=0.45u
 .ends cuedrive_core

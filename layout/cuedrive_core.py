@@ -42,11 +42,16 @@ CHANNEL_MIN = 4.0  # NBL.d between wells of different nets across a channel
 SPINE_PITCH = 0.8
 CAPACITOR_GAP = 3.6
 
-PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phv1b phg10 phpre phpreb".split()
+PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 
 # The loop's phase margin is most sensitive to the capacitance on the output stage's gates, so
 # their tracks keep a free slot on each side.
 SPACED_NETS = {"v1", "g10"}
+
+# Every 3.3 V refresh edge that couples into V1, g10 or the plates of Cs kicks out, so in each
+# channel the refresh gate nets take the lowest tracks and those nodes the highest.
+NOISY_NETS = {"phshare", "shareb", "phpre", "preb", "gsn", "gsp", "gpn", "gpp"}
+QUIET_NETS = {"v1", "g10", "cst", "csb"}
 
 
 # DEVICES
@@ -92,6 +97,8 @@ def input_pair():
     return [edge] + [units[letter] for letter in "ABBAABBA"] + [edge]
 
 
+# Each refresh switch's drain to V1 or g10 sits beside a quiet gate, never beside the gate of the
+# other pair, whose edges would otherwise couple straight into V1 or g10.
 ROWS = [
     Row("n", [
         dummy("n", 6, 1, "vss"),
@@ -103,9 +110,11 @@ ROWS = [
         Mos("M10", "n", 16, 0.5, 4, "out", "g10", "vss"),
         Mos("MCN", "n", 4, 0.5, 1, "r1", "vbo", "vss"),
         Mos("MTC", "n", 1, 0.5, 1, "rt", "rt", "rtc"),
+        Mos("SBO", "n", 0.3, 0.45, 1, "vbo", "gpn", "csb"),
+        Mos("SG10", "n", 0.3, 0.45, 1, "g10", "gsn", "csb"),
         Mos("MT10", "n", 1, 0.5, 1, "rtc", "vbo", "vss"),
-        Mos("SG10", "n", 0.3, 0.45, 1, "g10", "phg10", "csb"),
-        Mos("SBO", "n", 0.3, 0.45, 1, "vbo", "phpre", "csb"),
+        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss"),
+        Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss"),
     ], tie="vss"),
     Row("p", input_pair(), tie="tail"),
     Row("p", [
@@ -118,9 +127,11 @@ ROWS = [
         Mos("M0", "p", 5, 2, 1, "tail", "vbp", "vdd"),
         Mos("M9", "p", 35, 0.5, 7, "out", "v1", "vdd"),
         Mos("M9R", "p", 5, 0.5, 1, "r1", "r1", "vdd"),
+        Mos("SRT", "p", 0.3, 0.55, 1, "rt", "gpp", "cst"),
+        Mos("SV1", "p", 0.3, 0.55, 1, "v1", "gsp", "cst"),
         Mos("MT9", "p", 3, 0.5, 1, "rt", "rt", "vdd"),
-        Mos("SV1", "p", 0.3, 0.4, 1, "v1", "phv1b", "cst"),
-        Mos("SRT", "p", 0.3, 0.4, 1, "rt", "phpreb", "cst"),
+        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd"),
+        Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd"),
     ], tie="vdd"),
     Row("p", [
         Mos("MR1", "p", 0.5, 2, 1, "g10", "g10", "pr1", tap=True),
@@ -146,6 +157,14 @@ RESISTOR_LENGTH = 76
 RESISTOR_PITCH = 2.4
 RESISTOR_CELL = f"rppd_w{RESISTOR_WIDTH}_l{RESISTOR_LENGTH}"
 RESISTORS = [("dummy", None), ("R1", "s7"), ("R2", "s8"), ("dummy", None)]  # lower head's net
+
+# Refresh gate resistors right of the rows, beside the switches: name, lower head, upper head
+GATE_RESISTOR_WIDTH = 0.5
+GATE_RESISTOR_LENGTH = 100
+GATE_RESISTOR_CELL = f"rhigh_w{GATE_RESISTOR_WIDTH:g}_l{GATE_RESISTOR_LENGTH}".replace(".", "p")
+GATE_RESISTORS = [("RSN", "phshare", "gsn"), ("RSP", "shareb", "gsp"), ("RPN", "phpre", "gpn"),
+                  ("RPP", "preb", "gpp")]
+GATE_RESISTOR_PITCH = 2.4
 
 VIAS = {  # bottom, top, vias a side
     "viag2": ("GatPoly", "Metal2", 1),
@@ -188,6 +207,8 @@ def kit_cells():
     for _, _, _, side, _ in CAPACITORS:
         cells[f"cmim_{side}"] = ("cmim", {"w": f"{side}u", "l": f"{side}u"})
     cells[RESISTOR_CELL] = ("rppd", {"w": f"{RESISTOR_WIDTH}u", "l": f"{RESISTOR_LENGTH}u", "b": "0"})
+    cells[GATE_RESISTOR_CELL] = ("rhigh", {"w": f"{GATE_RESISTOR_WIDTH:g}u", "l": f"{GATE_RESISTOR_LENGTH}u",
+                                           "b": "0"})
     cells["ntap_unit"] = ("ntap1", {"w": "1u", "l": "1u"})
     for name, (bottom, top, count) in VIAS.items():
         cells[name] = ("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": count,
@@ -362,7 +383,7 @@ def draw_row(drawing, row, y):
 def slots(pins):
     order = {}
     slot = 0
-    for net in sorted({pin[0] for pin in pins}):
+    for net in sorted({pin[0] for pin in pins}, key=lambda net: (net not in NOISY_NETS, net in QUIET_NETS, net)):
         if net in SPACED_NETS and slot:
             slot += 1
         order[net] = slot
@@ -500,6 +521,24 @@ def draw_resistors(drawing, x, y):
     return heads
 
 
+def gate_resistor_heads(x):
+    """Pins of the gate resistors' heads, lower heads first, with the column's bottom at y = 0."""
+    lower, upper = [], []
+    for index, (_, bottom_net, top_net) in enumerate(GATE_RESISTORS):
+        head_x = x + index * GATE_RESISTOR_PITCH + GATE_RESISTOR_WIDTH / 2
+        lower.append((bottom_net, head_x, -0.28, "up"))
+        upper.append((top_net, head_x, GATE_RESISTOR_LENGTH + 0.28, "up"))
+    return lower, upper
+
+
+def draw_gate_resistors(drawing, x):
+    for index, (_, bottom_net, top_net) in enumerate(GATE_RESISTORS):
+        left = x + index * GATE_RESISTOR_PITCH
+        drawing.place(GATE_RESISTOR_CELL, left, 0.0)
+        drawing.via("via12", left + GATE_RESISTOR_WIDTH / 2, -0.28, bottom_net)
+        drawing.via("via12", left + GATE_RESISTOR_WIDTH / 2, GATE_RESISTOR_LENGTH + 0.28, top_net)
+
+
 # TOP LEVEL
 
 def build(kit_path, out_path):
@@ -508,10 +547,14 @@ def build(kit_path, out_path):
     library = gdstk.Library("cuedrive_core", unit=1e-6, precision=1e-9)
     drawing = Drawing(library, kit)
 
-    # Rows, each above the channel that takes its sources
+    # Rows, each above the channel that takes its sources. The gate resistors' heads join the
+    # lowest and the highest channel.
+    block_right = max(row_length(row) for row in ROWS) - 0.6
+    gate_x = block_right + 2.0
+    lower_heads, upper_heads = gate_resistor_heads(gate_x)
     y = 0.0
     channels = []  # (bottom, pins)
-    below = []
+    below = list(lower_heads)
     for row in ROWS:
         bottom, top, _ = draw_row(Drawing(gdstk.Library(), kit), row, 0.0)
         down = [pin for pin in row.pins if pin[3] == "down"]
@@ -521,8 +564,7 @@ def build(kit_path, out_path):
         channels.append((channel_bottom, below + [pin for pin in row.pins if pin[3] == "down"]))
         below = [pin for pin in row.pins if pin[3] == "up"]
         y += top
-    channels.append((y, below))
-    block_right = max(row_length(row) for row in ROWS) - 0.6
+    channels.append((y, below + upper_heads))
     tracks = track_layout(channels)
     spines = place_spines(channels, tracks, 0.0, block_right)
     reach = {}
@@ -539,9 +581,11 @@ def build(kit_path, out_path):
     # Capacitors right of the rows and above them, each net on a Metal2 line that meets one of its
     # tracks. The column moves up until no plate's wire runs beside an exit track, where their vias
     # would crowd.
+    draw_gate_resistors(drawing, gate_x)
     block_top = channels[-1][0] + channel_height(channels[-1][1])
     cap_nets = sorted({net for _, top_net, bottom_net, _, _ in CAPACITORS for net in (top_net, bottom_net)})
-    lines = {net: block_right + 1.5 + index * SPINE_PITCH for index, net in enumerate(cap_nets)}
+    lines_x = gate_x + len(GATE_RESISTORS) * GATE_RESISTOR_PITCH + 1.0
+    lines = {net: lines_x + index * SPINE_PITCH for index, net in enumerate(cap_nets)}
     cap_x = max(lines.values()) + 7.5
     for step in range(40):
         places = capacitor_places(block_right, block_top, cap_x, 2.0 + 0.5 * step)

@@ -9,9 +9,8 @@ module cuedrive_ctrl #(
     input  logic       rst_n,
     input  logic [3:0] gain_i,
     output logic [3:0] sel_o,
-    output logic       phi_v1_o,   // share, Cs top plate to V1
-    output logic       phi_g10_o,  // share, Cs bottom plate to g10
-    output logic       phi_pre_o,  // precharge, Cs from rt to vbo
+    output logic       phi_share_o,  // share, Cs across Cb
+    output logic       phi_pre_o,    // precharge, Cs from rt to vbo
     output logic       err_o,
     output logic       ready_o
 );
@@ -96,12 +95,14 @@ module cuedrive_ctrl #(
     end
 
   // REFRESH PHASES
-  // Five clocks is the shortest period with a clock between precharge and share on both sides and
-  // the g10 side ending a clock before the V1 side. Hold runs the refresh at that period.
+  // Five clocks is the shortest period, with precharge, a gap, two share clocks and a gap. Hold
+  // runs the refresh at that period. The share lasts two clocks so that Cs settles across Cb
+  // through its two switches in series, about 110 kOhm against 0.25 pF, a time constant of a few
+  // tens of ns.
   localparam int PHASE_BITS = $clog2(REFRESH_DIV);
   localparam logic [PHASE_BITS-1:0] PHASE_PRE = '0;
   localparam logic [PHASE_BITS-1:0] PHASE_SHARE = PHASE_BITS'(2);
-  localparam logic [PHASE_BITS-1:0] PHASE_V1_LAST = PHASE_BITS'(3);
+  localparam logic [PHASE_BITS-1:0] PHASE_SHARE_LAST = PHASE_BITS'(3);
   localparam logic [PHASE_BITS-1:0] FAST_LAST = PHASE_BITS'(4);
   localparam logic [PHASE_BITS-1:0] SLOW_LAST = PHASE_BITS'(REFRESH_DIV - 1);
 
@@ -112,20 +113,17 @@ module cuedrive_ctrl #(
   assign phase_next = phase_count == (fast ? FAST_LAST : SLOW_LAST) ? '0 : phase_count + 1'b1;
 
   // The period length is taken from hold only as a period starts, so the end of hold never cuts a
-  // phase short or stretches one. The g10 switch opens a clock before the V1 switch, so the charge
-  // that the V1 switch releases as it opens cannot reach g10.
+  // phase short or stretches one.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       phase_count <= FAST_LAST;  // the first clock starts a period
       fast        <= 1'b1;
       phi_pre_o   <= 1'b0;
-      phi_v1_o    <= 1'b0;
-      phi_g10_o   <= 1'b0;
+      phi_share_o <= 1'b0;
     end else begin
       phase_count <= phase_next;
       phi_pre_o   <= phase_next == PHASE_PRE;
-      phi_v1_o    <= phase_next == PHASE_SHARE || phase_next == PHASE_V1_LAST;
-      phi_g10_o   <= phase_next == PHASE_SHARE;
+      phi_share_o <= phase_next == PHASE_SHARE || phase_next == PHASE_SHARE_LAST;
       if (phase_next == PHASE_PRE) fast <= hold;
     end
 

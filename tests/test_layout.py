@@ -68,6 +68,9 @@ def drawn():
         if net:
             devices[name] = ("rppd", [net, "vss", "vss"],
                              {"w": core.RESISTOR_WIDTH, "l": core.RESISTOR_LENGTH})
+    for name, bottom, top in core.GATE_RESISTORS:
+        devices[name] = ("rhigh", [bottom, top, "vss"],
+                         {"w": core.GATE_RESISTOR_WIDTH, "l": core.GATE_RESISTOR_LENGTH})
     return devices
 
 

@@ -62,17 +62,29 @@ def test_self_check_catches_a_missing_overlap(tmp_path):
     assert "without overlap" in result.stdout
 
 
-# g10 phase held for both share clocks, precharge running into the share phase
+SHARE_LINE = "phi_share_o <= phase_next == PHASE_SHARE || phase_next == PHASE_SHARE_LAST;"
+
+# share of one clock, of three and of none, precharge running into the share phase
 BROKEN_SCHEDULES = [
     (
-        "phi_g10_o   <= phase_next == PHASE_SHARE;",
-        "phi_g10_o   <= phase_next == PHASE_SHARE || phase_next == PHASE_V1_LAST;",
-        "g10 phase does not end a clock before the V1 phase",
+        SHARE_LINE,
+        "phi_share_o <= phase_next == PHASE_SHARE;",
+        "share phase shorter than two clocks",
+    ),
+    (
+        SHARE_LINE,
+        "phi_share_o <= phase_next >= PHASE_SHARE && phase_next <= PHASE_SHARE_LAST + 1'b1;",
+        "share phase longer than two clocks",
+    ),
+    (
+        SHARE_LINE,
+        "phi_share_o <= 1'b0;",
+        "0 share phases in a period, not one",
     ),
     (
         "phi_pre_o   <= phase_next == PHASE_PRE;",
         "phi_pre_o   <= phase_next <= PHASE_SHARE;",
-        "precharge overlaps a share phase",
+        "precharge overlaps the share phase",
     ),
 ]
 
@@ -121,8 +133,8 @@ def test_short_refresh_period_is_rejected(tmp_path):
 COSIM_ORDER = """
 module cosim_order;
   logic [5:0] pins_i = 6'b000001;
-  logic [8:0] pins_o;
-  logic [4:0] seen = '0;
+  logic [7:0] pins_o;
+  logic [3:0] seen = '0;
   int failures = 0;
 
   cuedrive_ctrl_cosim wrapper (.pins_i(pins_i), .pins_o(pins_o));
@@ -131,10 +143,10 @@ module cosim_order;
 
   always @(posedge pins_i[5]) begin
     #1;
-    if (pins_o !== {wrapper.ctrl.sel_o, wrapper.ctrl.phi_v1_o, wrapper.ctrl.phi_g10_o,
-                    wrapper.ctrl.phi_pre_o, wrapper.ctrl.err_o, wrapper.ctrl.ready_o})
+    if (pins_o !== {wrapper.ctrl.sel_o, wrapper.ctrl.phi_share_o, wrapper.ctrl.phi_pre_o,
+                    wrapper.ctrl.err_o, wrapper.ctrl.ready_o})
       failures++;
-    seen |= pins_o[4:0];
+    seen |= pins_o[3:0];
   end
 
   initial begin
@@ -142,7 +154,7 @@ module cosim_order;
     #12000 pins_i[3:0] = 4'b0000;
     #200 pins_i[3:0] = 4'b0100;
     #2000;
-    $display("order failures = %0d seen = %b sel = %b", failures, seen, pins_o[8:5]);
+    $display("order failures = %0d seen = %b sel = %b", failures, seen, pins_o[7:4]);
     $finish;
   end
 endmodule
@@ -154,4 +166,4 @@ def test_cosim_vector_order(tmp_path):
     bench.write_text(COSIM_ORDER)
     result = run_check(compile_rtl(tmp_path, "cosim_order", [*SOURCES, bench]))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "order failures = 0 seen = 11111 sel = 0100" in result.stdout, result.stdout
+    assert "order failures = 0 seen = 1111 sel = 0100" in result.stdout, result.stdout

@@ -12,13 +12,11 @@ module cuedrive_ctrl_check #(
   logic       rst_n;
   logic [3:0] gain_i = 4'b0001;
   logic [3:0] sel_o;
-  logic       phi_v1_o;
-  logic       phi_g10_o;
+  logic       phi_share_o;
   logic       phi_pre_o;
   logic       err_o;
   logic       ready_o;
-  logic       short_v1;
-  logic       short_g10;
+  logic       short_share;
   logic       short_pre;
 
   int failures = 0;
@@ -35,8 +33,7 @@ module cuedrive_ctrl_check #(
       .rst_n(rst_n),
       .gain_i(gain_i),
       .sel_o(sel_o),
-      .phi_v1_o(phi_v1_o),
-      .phi_g10_o(phi_g10_o),
+      .phi_share_o(phi_share_o),
       .phi_pre_o(phi_pre_o),
       .err_o(err_o),
       .ready_o(ready_o)
@@ -50,8 +47,7 @@ module cuedrive_ctrl_check #(
       .rst_n(rst_n),
       .gain_i(gain_i),
       .sel_o(),
-      .phi_v1_o(short_v1),
-      .phi_g10_o(short_g10),
+      .phi_share_o(short_share),
       .phi_pre_o(short_pre),
       .err_o(),
       .ready_o()
@@ -61,8 +57,7 @@ module cuedrive_ctrl_check #(
       .clk(clk),
       .rst_n(rst_n),
       .hold(dut.hold),
-      .phi_v1(phi_v1_o),
-      .phi_g10(phi_g10_o),
+      .phi_share(phi_share_o),
       .phi_pre(phi_pre_o)
   );
 
@@ -70,8 +65,7 @@ module cuedrive_ctrl_check #(
       .clk(clk),
       .rst_n(rst_n),
       .hold(short_dut.hold),
-      .phi_v1(short_v1),
-      .phi_g10(short_g10),
+      .phi_share(short_share),
       .phi_pre(short_pre)
   );
 
@@ -129,7 +123,7 @@ module cuedrive_ctrl_check #(
     #5;
     check(sel_o === 4'b0001 && dut.hold === 1'b1 && err_o === 1'b0 && ready_o === 1'b0,
           "reset values before the first clock");
-    check({phi_v1_o, phi_g10_o, phi_pre_o, short_v1, short_g10, short_pre} === 6'b0,
+    check({phi_share_o, phi_pre_o, short_share, short_pre} === 4'b0,
           "phases low before the first clock");
     cycles(4);
 
@@ -146,7 +140,7 @@ module cuedrive_ctrl_check #(
       check(ready_o === 1'b1 && dut.hold === 1'b0, "ready after hold");
       $display("hold cycles = %0d", hold_cycles);
     end
-    check((^{sel_o, phi_v1_o, phi_g10_o, phi_pre_o, err_o, ready_o}) !== 1'bx,
+    check((^{sel_o, phi_share_o, phi_pre_o, err_o, ready_o}) !== 1'bx,
           "outputs unknown after reset");
     expect_gain(4'b0001, "gain 1 after reset");
 
@@ -209,17 +203,17 @@ module cuedrive_ctrl_check #(
     end
 
     // ASYNCHRONOUS RESET
-    // Reset arrives between clock edges while a share phase is high, in the middle of a period.
-    while (phi_v1_o !== 1'b1 && wait_cycles < 2 * REFRESH_DIV) begin
+    // Reset arrives between clock edges while the share phase is high, in the middle of a period.
+    while (phi_share_o !== 1'b1 && wait_cycles < 2 * REFRESH_DIV) begin
       @(posedge clk) #1;
       wait_cycles++;
     end
-    check(phi_v1_o === 1'b1, "no share phase before the second reset");
+    check(phi_share_o === 1'b1, "no share phase before the second reset");
     #4 rst_n = 1'b0;
     #1;
     check(sel_o === 4'b0001 && dut.hold === 1'b1 && err_o === 1'b0 && ready_o === 1'b0,
           "reset values between clock edges");
-    check({phi_v1_o, phi_g10_o, phi_pre_o, short_v1, short_g10, short_pre} === 6'b0,
+    check({phi_share_o, phi_pre_o, short_share, short_pre} === 4'b0,
           "phases low between clock edges in reset");
     cycles(3);
     @(negedge clk) rst_n = 1'b1;
@@ -253,8 +247,7 @@ module cuedrive_ctrl_phase_check #(
     input logic clk,
     input logic rst_n,
     input logic hold,
-    input logic phi_v1,
-    input logic phi_g10,
+    input logic phi_share,
     input logic phi_pre
 );
 
@@ -267,55 +260,51 @@ module cuedrive_ctrl_phase_check #(
   task automatic check(input logic condition, input string what);
     if (condition !== 1'b1) begin
       failures++;
-      $display("FAIL at %0t ns: %s (REFRESH_DIV %0d, v1 %b g10 %b pre %b hold %b)", $time, what,
-               REFRESH_DIV, phi_v1, phi_g10, phi_pre, hold);
+      $display("FAIL at %0t ns: %s (REFRESH_DIV %0d, share %b pre %b hold %b)", $time, what,
+               REFRESH_DIV, phi_share, phi_pre, hold);
     end
   endtask
 
   // RESET
   always @(negedge rst_n) begin
     #1;
-    check({phi_v1, phi_g10, phi_pre} === 3'b000, "phase high just after reset asserts");
+    check({phi_share, phi_pre} === 2'b00, "phase high just after reset asserts");
   end
 
   // SCHEDULE
   // A period runs from one rise of phi_pre to the next. Its length follows hold just before the
   // clock edge that starts it, so the period in which hold ends may still be a fast one.
-  logic v1_before = 1'b0;
-  logic g10_before = 1'b0;
-  logic g10_two_before = 1'b0;
+  logic share_before = 1'b0;
   logic pre_before = 1'b0;
   logic hold_before = 1'b1;
   logic fast = 1'b1;
-  int   v1_width = 0;
+  int   share_width = 0;
+  int   shares = 0;  // share phases in the running period
   int   clocks = 0;
   int   period = 0;  // expected length of the running period, 0 before the first one
 
   always @(posedge clk) begin
     #1;
     if (!rst_n) begin
-      check({phi_v1, phi_g10, phi_pre} === 3'b000, "phase high in reset");
-      v1_width = 0;
-      period   = 0;
+      check({phi_share, phi_pre} === 2'b00, "phase high in reset");
+      share_width = 0;
+      period      = 0;
     end else begin
-      check((^{phi_v1, phi_g10, phi_pre}) !== 1'bx, "phase unknown");
+      check((^{phi_share, phi_pre}) !== 1'bx, "phase unknown");
 
       // Overlap and gaps
-      check(!(phi_pre && (phi_v1 || phi_g10)), "precharge overlaps a share phase");
-      check(!(phi_pre && (v1_before || g10_before)), "no clock from share to precharge");
-      check(!((phi_v1 || phi_g10) && pre_before), "no clock from precharge to share");
-
-      // Bottom-plate order
-      check(!phi_g10 || phi_v1, "g10 phase without the V1 phase");
-      if (v1_before && !phi_v1)
-        check(!g10_before && g10_two_before, "g10 phase does not end a clock before the V1 phase");
+      check(!(phi_pre && phi_share), "precharge overlaps the share phase");
+      check(!(phi_pre && share_before), "no clock from share to precharge");
+      check(!(phi_share && pre_before), "no clock from precharge to share");
 
       // Widths
       check(!(phi_pre && pre_before), "precharge longer than one clock");
-      if (phi_v1) v1_width++;
-      if (v1_before && !phi_v1) begin
-        check(v1_width == 2, "V1 phase not two clocks");
-        v1_width = 0;
+      if (phi_share && !share_before) shares++;
+      if (phi_share) share_width++;
+      if (phi_share && share_width == 3) check(1'b0, "share phase longer than two clocks");
+      if (share_before && !phi_share) begin
+        check(share_width >= 2, "share phase shorter than two clocks");
+        share_width = 0;
       end
 
       // Period
@@ -323,23 +312,23 @@ module cuedrive_ctrl_phase_check #(
       if (phi_pre && !pre_before) begin
         if (period != 0) begin
           check(clocks == period, $sformatf("period of %0d clocks, not %0d", clocks, period));
+          check(shares == 1, $sformatf("%0d share phases in a period, not one", shares));
           if (fast) fast_periods++;
           else slow_periods++;
         end
         fast   = hold_before;
         period = fast ? FAST_PERIOD : REFRESH_DIV;
         clocks = 0;
+        shares = 0;
       end else if (period != 0 && clocks >= period) begin
         check(1'b0, $sformatf("no precharge %0d clocks after the last", period));
         period = 0;
       end
     end
 
-    g10_two_before = g10_before;
-    v1_before      = phi_v1;
-    g10_before     = phi_g10;
-    pre_before     = phi_pre;
-    hold_before    = hold;
+    share_before = phi_share;
+    pre_before   = phi_pre;
+    hold_before  = hold;
   end
 
 endmodule
