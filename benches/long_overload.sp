@@ -11,6 +11,9 @@ cuedrive long overload at gain 8 with the refresh running
 .include refresh_phases.inc
 .include reference_driver.inc
 .option method=gear reltol=1e-3
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

@@ -10,6 +10,9 @@ cuedrive power-up with the input held at 0 V through hold, gain 1
 .include refresh_phases.inc
 .include reference_driver.inc
 .option method=gear reltol=1e-3
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

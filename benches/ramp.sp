@@ -3,6 +3,9 @@ cuedrive slow power-up, supply current after a 1 ms ramp with the control logic 
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 * ngspice cuts trtol to 1 when XSPICE devices are present, and steps then failed at ff_hot with
 * timestep too small, so trtol keeps its usual value of 7.
 .option xtrtol=7
@@ -13,8 +16,10 @@ cuedrive slow power-up, supply current after a 1 ms ramp with the control logic 
 * averaged over avg_periods refresh periods centred at settle after the ramp, and the record ends
 * two clocks after them. fclk is the lowest clock at which the refresh must recover Iq, and run_div
 * is the logic's own. The ramp ends 70 ns past a whole millisecond: ending it on a clock edge
-* collapsed the time step there at ff_hot.
-.param ramp_time=1.00007m release={ramp_time*3.0/vdd} settle=35u edge=3n
+* collapsed the time step there at ff_hot. At a 3.0 V corner vdd reaches 3.0 V as the ramp ends,
+* and a release on that instant set two breakpoints a rounding error apart, so release comes 1 ns
+* later.
+.param ramp_time=1.00007m release={ramp_time*3.0/vdd + 1n} settle=35u edge=3n
 .param fclk=25meg run_div=32 tclk={1/fclk} avg_periods=4 quiet=10u max_step=50n
 .param stop={ramp_time + settle + (avg_periods*run_div/2 + 2)*tclk}
 

@@ -3,6 +3,9 @@ cuedrive start-up, supply ramp and reset release with the control logic running
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 * ngspice cuts trtol to 1 when XSPICE devices are present, and steps then failed at ff_hot with
 * timestep too small, so trtol keeps its usual value of 7.
 .option xtrtol=7
@@ -11,8 +14,10 @@ cuedrive start-up, supply ramp and reset release with the control logic running
 * vdd ramps from 0 over ramp_time and reset is released as vdd passes 3.0 V. The record ends 45 us
 * after release, three times the hold and far short of the 100 us limit, because the refresh edges
 * make each microsecond costly. A departure from the band later than that is not seen here; the
-* Iq benches hold the current for 35 us after their disturbances.
-.param ramp_time=20u release={ramp_time*3.0/vdd} stop={release+45u} edge=3n
+* Iq benches hold the current for 35 us after their disturbances. At a 3.0 V corner the ramp ends
+* as vdd reaches 3.0 V, and a release on the same instant set two breakpoints a rounding error
+* apart, where the time step collapsed. Release therefore comes 1 ns later.
+.param ramp_time=20u release={ramp_time*3.0/vdd + 1n} stop={release+45u} edge=3n
 .param out_band=1m idd_band=0.02 quiet=10u blank=1u
 .param fclk=50meg run_div=32 tclk={1/fclk}                    ; run_div is the logic's REFRESH_DIV
 

@@ -5,6 +5,9 @@ cuedrive 0.8 V to 1.8 V input step, settling to 0.1 %
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
 .option method=gear reltol=1e-4
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

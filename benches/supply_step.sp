@@ -15,6 +15,9 @@ cuedrive supply step of 0.3 V with the refresh running, gain 1
 .include refresh_phases.inc
 .include reference_driver.inc
 .option method=gear reltol=1e-3
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 pwl(0 {vdd_start} {t_step} {vdd_start} {t_step+t_ramp} {vdd_final})

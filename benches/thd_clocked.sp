@@ -6,6 +6,9 @@ cuedrive THD by coherent FFT with the refresh running
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
 .option method=gear reltol=1e-4
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

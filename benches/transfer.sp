@@ -5,6 +5,9 @@ cuedrive transfer, every gain in turn through the level shifters and gain switch
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include refresh_phases.inc
 .option method=gear reltol=1e-4
+* With the extracted core the refresh edges stopped the time step at the default current
+* tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
+.option abstol=1e-10 chgtol=1e-15
 
 * SCHEDULE
 * vdd comes up in ramp_time, because the operating point with vdd up does not converge at the cold

@@ -69,10 +69,14 @@ XISP shareb phshare vdd vdd sg13_hv_pmos w=0.6u l=0.4u     ; share pair's PMOS g
 XISN shareb phshare vss vss sg13_hv_nmos w=0.3u l=0.45u
 XIPP preb phpre vdd vdd sg13_hv_pmos w=0.6u l=0.4u         ; precharge pair's PMOS gate
 XIPN preb phpre vss vss sg13_hv_nmos w=0.3u l=0.45u
-XRSN phshare gsn vss rhigh w=0.5u l=100u                   ; about 300 kOhm, 2 to 5 ns edges
-XRSP shareb gsp vss rhigh w=0.5u l=100u
-XRPN phpre gpn vss rhigh w=0.5u l=100u
-XRPP preb gpp vss rhigh w=0.5u l=100u
+XRSN1 phshare rsn vss rhigh w=0.5u l=50u                   ; two legs, about 300 kOhm, 2 to 5 ns edges
+XRSN2 rsn gsn vss rhigh w=0.5u l=50u
+XRSP1 shareb rsp vss rhigh w=0.5u l=50u
+XRSP2 rsp gsp vss rhigh w=0.5u l=50u
+XRPN1 phpre rpn vss rhigh w=0.5u l=50u
+XRPN2 rpn gpn vss rhigh w=0.5u l=50u
+XRPP1 preb rpp vss rhigh w=0.5u l=50u
+XRPP2 rpp gpp vss rhigh w=0.5u l=50u
 XSV1 v1 gsp cst vdd sg13_hv_pmos w=0.3u l=0.55u           ; L balances its channel charge with XSG10's
 XSRT rt gpp cst vdd sg13_hv_pmos w=0.3u l=0.55u
 XSG10 g10 gsn csb vss sg13_hv_nmos w=0.3u l=0.45u         ; minimum switch

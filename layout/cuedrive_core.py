@@ -46,11 +46,13 @@ PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 
 # The loop's phase margin is most sensitive to the capacitance on the output stage's gates, so
 # their tracks keep a free slot on each side.
-SPACED_NETS = {"v1", "g10"}
+# The refresh switches' gates sit behind 300 kOhm, so an edge on a neighbouring track moves them
+# too. They keep a free slot on each side as well.
+SPACED_NETS = {"v1", "g10", "gsn", "gsp", "gpn", "gpp"}
 
 # Every 3.3 V refresh edge that couples into V1, g10 or the plates of Cs kicks out, so in each
-# channel the refresh gate nets take the lowest tracks and those nodes the highest.
-NOISY_NETS = {"phshare", "shareb", "phpre", "preb", "gsn", "gsp", "gpn", "gpp"}
+# channel the refresh nets take the lowest tracks, each pair's together, and those nodes the highest.
+REFRESH_ORDER = ["gsn", "phshare", "shareb", "gsp", "gpn", "phpre", "preb", "gpp"]
 QUIET_NETS = {"v1", "g10", "cst", "csb"}
 
 
@@ -158,12 +160,14 @@ RESISTOR_PITCH = 2.4
 RESISTOR_CELL = f"rppd_w{RESISTOR_WIDTH}_l{RESISTOR_LENGTH}"
 RESISTORS = [("dummy", None), ("R1", "s7"), ("R2", "s8"), ("dummy", None)]  # lower head's net
 
-# Refresh gate resistors right of the rows, beside the switches: name, lower head, upper head
+# Refresh gate resistors right of the rows. Each is two rhigh legs joined at their far ends, so both
+# heads lie in the channel that takes its switch's gate, and the gate net needs no spine beside other
+# refresh lines. Name, driven head, gate head and channel.
 GATE_RESISTOR_WIDTH = 0.5
-GATE_RESISTOR_LENGTH = 100
+GATE_RESISTOR_LENGTH = 50  # each leg
 GATE_RESISTOR_CELL = f"rhigh_w{GATE_RESISTOR_WIDTH:g}_l{GATE_RESISTOR_LENGTH}".replace(".", "p")
-GATE_RESISTORS = [("RSN", "phshare", "gsn"), ("RSP", "shareb", "gsp"), ("RPN", "phpre", "gpn"),
-                  ("RPP", "preb", "gpp")]
+GATE_RESISTORS = [("RSN", "phshare", "gsn", 1), ("RPN", "phpre", "gpn", 1),
+                  ("RSP", "shareb", "gsp", 3), ("RPP", "preb", "gpp", 3)]
 GATE_RESISTOR_PITCH = 2.4
 
 VIAS = {  # bottom, top, vias a side
@@ -380,10 +384,15 @@ def draw_row(drawing, row, y):
 
 # CHANNELS, TRACKS AND SPINES
 
+def track_rank(net):
+    refresh = REFRESH_ORDER.index(net) if net in REFRESH_ORDER else len(REFRESH_ORDER)
+    return refresh, net in QUIET_NETS, net
+
+
 def slots(pins):
     order = {}
     slot = 0
-    for net in sorted({pin[0] for pin in pins}, key=lambda net: (net not in NOISY_NETS, net in QUIET_NETS, net)):
+    for net in sorted({pin[0] for pin in pins}, key=track_rank):
         if net in SPACED_NETS and slot:
             slot += 1
         order[net] = slot
@@ -521,22 +530,37 @@ def draw_resistors(drawing, x, y):
     return heads
 
 
-def gate_resistor_heads(x):
-    """Pins of the gate resistors' heads, lower heads first, with the column's bottom at y = 0."""
-    lower, upper = [], []
-    for index, (_, bottom_net, top_net) in enumerate(GATE_RESISTORS):
-        head_x = x + index * GATE_RESISTOR_PITCH + GATE_RESISTOR_WIDTH / 2
-        lower.append((bottom_net, head_x, -0.28, "up"))
-        upper.append((top_net, head_x, GATE_RESISTOR_LENGTH + 0.28, "up"))
-    return lower, upper
+def gate_resistor_legs(x):
+    """(name, left edge, driven net, gate net, channel) of each resistor's first leg."""
+    legs = []
+    for index, channel in enumerate(sorted({item[3] for item in GATE_RESISTORS})):
+        column = [item for item in GATE_RESISTORS if item[3] == channel]
+        for slot, (name, driven, gate, _) in enumerate(column):
+            left = x + (4 * index + 2 * slot) * GATE_RESISTOR_PITCH
+            legs.append((name, left, driven, gate, channel))
+    return legs
 
 
-def draw_gate_resistors(drawing, x):
-    for index, (_, bottom_net, top_net) in enumerate(GATE_RESISTORS):
-        left = x + index * GATE_RESISTOR_PITCH
-        drawing.place(GATE_RESISTOR_CELL, left, 0.0)
-        drawing.via("via12", left + GATE_RESISTOR_WIDTH / 2, -0.28, bottom_net)
-        drawing.via("via12", left + GATE_RESISTOR_WIDTH / 2, GATE_RESISTOR_LENGTH + 0.28, top_net)
+def gate_resistor_heads(x, channel, bottom):
+    """Pins of the near heads of the resistors whose heads lie in this channel."""
+    pins = []
+    for _, left, driven, gate, other in gate_resistor_legs(x):
+        if other == channel:
+            pins.append((driven, left + GATE_RESISTOR_WIDTH / 2, bottom - 0.28, "up"))
+            pins.append((gate, left + GATE_RESISTOR_PITCH + GATE_RESISTOR_WIDTH / 2, bottom - 0.28, "up"))
+    return pins
+
+
+def draw_gate_resistors(drawing, x, channels):
+    for name, left, driven, gate, channel in gate_resistor_legs(x):
+        bottom = channels[channel][0]
+        far = bottom + GATE_RESISTOR_LENGTH + 0.28
+        middle = name.lower()
+        for leg, net in ((left, driven), (left + GATE_RESISTOR_PITCH, gate)):
+            drawing.place(GATE_RESISTOR_CELL, leg, bottom)
+            drawing.via("via12", leg + GATE_RESISTOR_WIDTH / 2, bottom - 0.28, net)
+        drawing.rect(METAL1, left + 0.02, far - 0.13, left + GATE_RESISTOR_PITCH + GATE_RESISTOR_WIDTH - 0.02,
+                     far + 0.13, middle)
 
 
 # TOP LEVEL
@@ -548,23 +572,23 @@ def build(kit_path, out_path):
     drawing = Drawing(library, kit)
 
     # Rows, each above the channel that takes its sources. The gate resistors' heads join the
-    # lowest and the highest channel.
+    # channels of their switches' gates.
     block_right = max(row_length(row) for row in ROWS) - 0.6
     gate_x = block_right + 2.0
-    lower_heads, upper_heads = gate_resistor_heads(gate_x)
     y = 0.0
     channels = []  # (bottom, pins)
-    below = list(lower_heads)
+    below = []
     for row in ROWS:
         bottom, top, _ = draw_row(Drawing(gdstk.Library(), kit), row, 0.0)
         down = [pin for pin in row.pins if pin[3] == "down"]
         channel_bottom = y
+        below += gate_resistor_heads(gate_x, len(channels), channel_bottom)
         y += channel_height(below + down) - bottom
         draw_row(drawing, row, y)
         channels.append((channel_bottom, below + [pin for pin in row.pins if pin[3] == "down"]))
         below = [pin for pin in row.pins if pin[3] == "up"]
         y += top
-    channels.append((y, below + upper_heads))
+    channels.append((y, below + gate_resistor_heads(gate_x, len(channels), y)))
     tracks = track_layout(channels)
     spines = place_spines(channels, tracks, 0.0, block_right)
     reach = {}
@@ -581,10 +605,10 @@ def build(kit_path, out_path):
     # Capacitors right of the rows and above them, each net on a Metal2 line that meets one of its
     # tracks. The column moves up until no plate's wire runs beside an exit track, where their vias
     # would crowd.
-    draw_gate_resistors(drawing, gate_x)
+    draw_gate_resistors(drawing, gate_x, channels)
     block_top = channels[-1][0] + channel_height(channels[-1][1])
     cap_nets = sorted({net for _, top_net, bottom_net, _, _ in CAPACITORS for net in (top_net, bottom_net)})
-    lines_x = gate_x + len(GATE_RESISTORS) * GATE_RESISTOR_PITCH + 1.0
+    lines_x = gate_x + 2 * len(GATE_RESISTORS) * GATE_RESISTOR_PITCH + 1.0
     lines = {net: lines_x + index * SPINE_PITCH for index, net in enumerate(cap_nets)}
     cap_x = max(lines.values()) + 7.5
     for step in range(40):

@@ -68,9 +68,10 @@ def drawn():
         if net:
             devices[name] = ("rppd", [net, "vss", "vss"],
                              {"w": core.RESISTOR_WIDTH, "l": core.RESISTOR_LENGTH})
-    for name, bottom, top in core.GATE_RESISTORS:
-        devices[name] = ("rhigh", [bottom, top, "vss"],
-                         {"w": core.GATE_RESISTOR_WIDTH, "l": core.GATE_RESISTOR_LENGTH})
+    for name, driven, gate, _ in core.GATE_RESISTORS:
+        size = {"w": core.GATE_RESISTOR_WIDTH, "l": core.GATE_RESISTOR_LENGTH}
+        devices[name + "1"] = ("rhigh", [driven, name.lower(), "vss"], dict(size))
+        devices[name + "2"] = ("rhigh", [name.lower(), gate, "vss"], dict(size))
     return devices
 
 

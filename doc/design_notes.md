@@ -9,7 +9,7 @@ that rppd resistors R1 and R2 degenerate, with NMOS cascodes and a cascoded PMOS
 from out to the source of M8, so M8 and R2 form the current buffer and the compensation takes no
 device or current of its own. The first-stage output V1 drives M9 directly and M10 through the
 level-shift capacitor Cb. A PMOS diode each way clamps V1 to a replica r1 of its quiescent level.
-An eight-unit rppd ladder, four transmission gates, seven level shifters and the control logic set
+An eight-unit rppd ladder, four transmission gates, six level shifters and the control logic set
 the gain and run the refresh. The sizing script (`make sizing`) derives the core from gm/ID tables
 and predicts the loop at every corner and load.
 
@@ -19,7 +19,12 @@ precharge phase and is shared across Cb on the other, so Cb's voltage settles to
 the signal, with tau = Cb/(f_ref Cs) of 4.6 refresh periods on paper. A 20 fC kick on Cb decayed
 with about 7 periods in the ripple study (schematic, tt), since M10's gate and the plates' own
 capacitance share the charge too. The switched capacitor acts as a resistor across Cb, so M10's
-gate follows V1 down to DC. The logic runs the refresh every 5 clocks while hold is high and every
+gate follows V1 down to DC. The two switches of each pair, PMOS on the V1 or rt side and NMOS on the
+g10 or vbo side, switch together from one phase. A local inverter drives the PMOS gate, and every
+gate is fed through 300 kOhm of rhigh, so the two edges are slow and equal. The PMOS channel charge
+on V1 and the NMOS charge on g10 then form a differential step on Cb, which moves M9 and M10 against
+each other and leaves out nearly still. The PMOS switches are L 0.55 um against the NMOS's 0.45 um
+for that balance. The logic runs the refresh every 5 clocks while hold is high and every
 32 clocks after, so at a 50 MHz clock tau is about 0.7 us in hold and 4.5 us after, and 9 us at the
 lowest stated clock of 25 MHz. The three-diode pseudo-resistors
 stay as the DC path when the clock stops. The hold switch and its rhigh are gone.
@@ -95,9 +100,10 @@ from the same run, averaged over whole refresh periods.
   hv PMOS at L 0.5 um carries about 45% more at the longer drain. The replica PMOS is therefore
   wider than its share (M9 over 12 against M10 over 16), which leaves V1 within 3 mV of rt at tt,
   and the rt NMOS has a cascode that holds its drain near out.
-- **Hold at clk/4.** Three phases with a clock of gap on each side of precharge and the g10 side
-  ending a clock before the V1 side take five clocks at least, so the hold rate is clk/5 and tau in
-  hold is 0.46 us at 50 MHz.
+- **Hold at clk/5.** A period holds precharge, a gap, two share clocks and a gap, so hold runs the
+  refresh at clk/5 rather than clk/4. The share takes two clocks because Cs settles across Cb through
+  two switches in series. With the first scheme, three phases and the g10 side ending a clock before
+  the V1 side, five clocks were the shortest period as well.
 - **Recovery at the lowest clock.** With Cs at Cb/9 (0.15 pF) and the refresh at 25 MHz/32, the
   supply current was still 6 to 8% off 35 us after a 0.3 V supply step (supply_step bench, tt,
   ff_cold, ff_hot), too close to the 10% row. Cs is now 0.29 pF, which halves tau, and the worst
