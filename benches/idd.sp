@@ -1,6 +1,6 @@
 cuedrive idle supply current from vdd
 .param gain=1 cload=100p
-.param fclk=50meg run_div=32 ref_start=0 edge=3n
+.param fclk=50meg run_div=32 ref_start=0 edge=5n
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc

@@ -3,7 +3,7 @@ cuedrive long overload at gain 8 with the refresh running
 * -1.1 V out for, then returns. The refresh runs at the lowest stated clock throughout.
 .param dir=1 gain=8
 .param vdd_final={vdd}
-.param fclk=25meg run_div=32 ref_start=0 edge=3n
+.param fclk=25meg run_div=32 ref_start=0 edge=5n
 .param t_start=10u t_over=100u t_edge=50n
 .param t_release={t_start+t_over} t_check={t_release+t_edge+35u} window={2*run_div/fclk}
 .include ../circuits/cuedrive.spice

@@ -2,7 +2,7 @@ cuedrive power-up with the input held at 0 V through hold, gain 1
 * The sensor holds inp at 0 V until t_low_end, longer than the logic's hold of 514 clocks at 25 MHz, so V1
 * rests at its clamp while the refresh runs, then inp moves to mid-scale.
 .param vdd_final={vdd}
-.param fclk=25meg run_div=32 ref_start=0 edge=3n
+.param fclk=25meg run_div=32 ref_start=0 edge=5n
 .param t_low_end=25u t_ramp=2u
 .param t_check={t_low_end+t_ramp+35u} window={2*run_div/fclk}
 .include ../circuits/cuedrive.spice

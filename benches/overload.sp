@@ -1,6 +1,6 @@
 cuedrive overload at gain 8, 20 us of overdrive each way
 .param gain=8 cload=100p
-.param fclk=50meg run_div=32 ref_start=0 edge=3n
+.param fclk=50meg run_div=32 ref_start=0 edge=5n
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
@@ -49,9 +49,9 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 
 .csparam tclk={tclk} run_div={run_div} ref_start={ref_start}
 
-* The refresh edges, all within the first 5 clocks of each period, draw spikes of several times the
-* idle current from vdd. The supply current is therefore judged only from 8 clocks into each period,
-* against its own mean over those quiet stretches.
+* The refresh edges, all within the first 6 clocks and the last clock of each period, draw spikes
+* of several times the idle current from vdd. The supply current is therefore judged only from 8
+* clocks into each period to 2 clocks before its end, against its own mean over those quiet stretches.
 .control
 set num_threads=1
 save i(vdd) v(out)
@@ -60,7 +60,7 @@ tran 10n 170u 0 20n
 * QUIET STRETCHES
 let since = time - ref_start
 let phase = since - run_div*tclk*floor(since/(run_div*tclk))
-let quiet = phase ge 8*tclk
+let quiet = (phase ge 8*tclk) & (phase le (run_div - 2)*tclk)
 let idd_quiet = i(vdd)*quiet
 
 * IDLE REFERENCE

@@ -103,8 +103,8 @@ Lfixref1 xref.xopen.xcore.pr1 xref.xopen.vbo 1e9
 Lfixref2 xref.xopen.xcore.pr2 xref.xopen.vbo 1e9
 Lfixref3 xref.xopen.xcore.pr3 xref.xopen.vbo 1e9
 Lfixref4 xref.xopen.xcore.pr4 xref.xopen.vbo 1e9
-Lfixref5 xref.xopen.xcore.cst xref.xopen.xcore.rt 1e9
-Lfixref6 xref.xopen.xcore.csb xref.xopen.vbo 1e9
+Lfixref5 xref.xopen.xcore.csv xref.xopen.xcore.rt 1e9
+Lfixref6 xref.xopen.xcore.csg xref.xopen.vbo 1e9
 
 .csparam release={release} stop={stop} vddd={vddd} ramp_time={ramp_time} settle={settle}
 .csparam quiet={quiet} run_div={run_div} tclk={tclk} avg_periods={avg_periods} max_step={max_step}

@@ -1,6 +1,6 @@
 cuedrive refresh ripple on out at gain 8
 .param gain=8 cload=100p
-.param fclk=50meg run_div=32 ref_start=0 edge=3n
+.param fclk=50meg run_div=32 ref_start=0 edge=5n
 .param periods=8 t_from=20u t_to={t_from + periods*run_div/fclk}
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice

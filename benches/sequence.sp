@@ -118,7 +118,7 @@ let near_bad = (time ge t_bad) & (time le start8 + lead + 200n)
 let running = time ge 100n
 
 * READY AND REFRESH RATE
-* Precharge rising edges are counted in each window. Hold runs the refresh every 5 clocks, and it
+* Precharge rising edges are counted in each window. Hold runs the refresh every 6 clocks, and it
 * runs every run_div clocks after.
 let pre_on = v(phpre) gt logic
 let points = length(time)
@@ -126,10 +126,10 @@ let pre_rise = pre_on[1,points-1] * (1 - pre_on[0,points-2])
 let rise_time = time[1,points-1]
 let hold_rises = mean(pre_rise * (rise_time ge release + 100n) * (rise_time le release + 10u))*(points - 1)
 let run_rises = mean(pre_rise * (rise_time ge hold_end))*(points - 1)
-let hold_expected = (10u - 100n)*fclk/5
+let hold_expected = (10u - 100n)*fclk/6
 let run_expected = (stop - hold_end)*fclk/run_div
 if vecmax(ready_on * during_hold) > 0 | abs(hold_rises - hold_expected) > 1
-  echo "ERROR: ready high or the refresh not at clk/5 before the hold time, $&hold_rises precharges"
+  echo "ERROR: ready high or the refresh not at clk/6 before the hold time, $&hold_rises precharges"
   let failures = failures + 1
 end
 if vecmin(ready_on + 1 - after_hold) < 1 | abs(run_rises - run_expected) > 1

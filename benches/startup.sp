@@ -100,8 +100,8 @@ Lfixref1 xref.xopen.xcore.pr1 xref.xopen.vbo 1e9
 Lfixref2 xref.xopen.xcore.pr2 xref.xopen.vbo 1e9
 Lfixref3 xref.xopen.xcore.pr3 xref.xopen.vbo 1e9
 Lfixref4 xref.xopen.xcore.pr4 xref.xopen.vbo 1e9
-Lfixref5 xref.xopen.xcore.cst xref.xopen.xcore.rt 1e9
-Lfixref6 xref.xopen.xcore.csb xref.xopen.vbo 1e9
+Lfixref5 xref.xopen.xcore.csv xref.xopen.xcore.rt 1e9
+Lfixref6 xref.xopen.xcore.csg xref.xopen.vbo 1e9
 
 .csparam release={release} stop={stop} vddd={vddd} out_band={out_band} idd_band={idd_band}
 .csparam quiet={quiet} blank={blank} run_div={run_div} tclk={tclk}

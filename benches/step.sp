@@ -1,6 +1,6 @@
 cuedrive 0.8 V to 1.8 V input step, settling to 0.1 %
 .param gain=1 cload=100p
-.param fclk=50meg run_div=32 ref_start=0 edge=3n
+.param fclk=50meg run_div=32 ref_start=0 edge=5n
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc

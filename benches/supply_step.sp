@@ -8,7 +8,7 @@ cuedrive supply step of 0.3 V with the refresh running, gain 1
 .param vdd_start={onto ? vdd - 0.3*sign : vdd}
 .param step={0.3*sign}
 .param vdd_final={vdd_start+step}
-.param fclk=25meg run_div=32 ref_start=0 edge=3n
+.param fclk=25meg run_div=32 ref_start=0 edge=5n
 .param t_step=10u t_ramp=1u t_check={t_step+t_ramp+35u} window={2*run_div/fclk}
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice

@@ -1,7 +1,7 @@
 cuedrive THD by coherent FFT with the refresh running
 .param gain=4 fsig=5k vpp=2 cload=100p
 .param points=2000 settle=1 periods=4                      ; samples a period, periods settled and recorded
-.param fclk=50meg run_div=32 ref_start=0 edge=3n
+.param fclk=50meg run_div=32 ref_start=0 edge=5n
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc

@@ -1,5 +1,5 @@
 cuedrive transfer, every gain in turn through the level shifters and gain switches
-.param fclk=50meg run_div=32 ref_start=0 edge=3n
+.param fclk=50meg run_div=32 ref_start=0 edge=5n
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -30,6 +30,8 @@ CWT4 t4 vss 10f
 CWT8 t8 vss 10f
 CWPH1 phshare_hv vss 5f                                    ; shifters to the core's gate drivers
 CWPH2 phpre_hv vss 5f
+CWPH3 phshareb vss 5f                                      ; the phase shifters' unused complements, to the core edge
+CWPH4 phpreb vss 5f
 .ends cuedrive_open
 
 * CLOSED LOOP

@@ -58,8 +58,11 @@ XMT10 rtc vbo vss vss sg13_hv_nmos w=1u l=0.5u             ; one vbo unit, M10 o
 
 * CB REFRESH
 * Cs takes rt - vbo on the precharge phase and is shared across Cb on the other, so Cb settles
-* with tau = Cb/(f_ref Cs), 10 clk/5 periods in hold and 6 us at 1.56 MHz.
-XCS cst csb cap_cmim w=14u l=14u                          ; 0.29 pF, Cb/4.6
+* with tau = Cb/(f_ref Cs), 10 clk/6 periods in hold and 6 us at 1.56 MHz.
+* Cs's top plate faces g10. While an overload holds V1 and g10 far from rt and vbo, every share
+* drags the plates' parasitics across that gap, and the charge that g10 gives to the bottom plate's
+* would move Cb. On the V1 side the loop supplies it.
+XCS csg csv cap_cmim w=14u l=14u                          ; 0.29 pF, Cb/4.6
 
 * The PMOS and NMOS switch of each pair open and close together, so that their channel charges
 * land on V1 and g10 as a differential step on Cb, which moves M9 and M10 against each other and
@@ -77,8 +80,8 @@ XRPN1 phpre rpn vss rhigh w=0.5u l=50u
 XRPN2 rpn gpn vss rhigh w=0.5u l=50u
 XRPP1 preb rpp vss rhigh w=0.5u l=50u
 XRPP2 rpp gpp vss rhigh w=0.5u l=50u
-XSV1 v1 gsp cst vdd sg13_hv_pmos w=0.3u l=0.55u           ; L balances its channel charge with XSG10's
-XSRT rt gpp cst vdd sg13_hv_pmos w=0.3u l=0.55u
-XSG10 g10 gsn csb vss sg13_hv_nmos w=0.3u l=0.45u         ; minimum switch
-XSBO vbo gpn csb vss sg13_hv_nmos w=0.3u l=0.45u
+XSV1 v1 gsp csv vdd sg13_hv_pmos w=0.3u l=0.55u           ; L balances its channel charge with XSG10's
+XSRT rt gpp csv vdd sg13_hv_pmos w=0.3u l=0.55u
+XSG10 g10 gsn csg vss sg13_hv_nmos w=0.3u l=0.45u         ; minimum switch
+XSBO vbo gpn csg vss sg13_hv_nmos w=0.3u l=0.45u
 .ends cuedrive_core

@@ -746,6 +746,7 @@ def read_netlist(path, config):
     v1_cap_parts = []
     clamps = []
     unmodelled = []
+    plates = {pin for _, _, pins, model, _ in others if model == "cap_cmim" and v1 not in pins for pin in pins}
     for where, upper, pins, model, params in others:
         on_v1 = v1 in pins
         if model == "cap_cmim" and on_v1:
@@ -760,8 +761,9 @@ def read_netlist(path, config):
             if len(pins) != 4:
                 raise SizingError(f"{where}: expected four pins, found {len(pins)}")
             drain, gate, source, bulk = pins
-            if gate.startswith("ph") and v1 in (drain, source):
-                # A refresh switch, gated by a phase: its far end is Cs, which the model leaves out
+            far = source if drain == v1 else drain
+            if gate not in (drain, source) and far in plates:
+                # A refresh switch: its far end is Cs, which the model leaves out
                 unmodelled.append(upper)
                 continue
             if gate != drain or bulk != source or v1 not in (drain, source):

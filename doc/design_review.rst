@@ -234,8 +234,10 @@ schematic at all five corners unless a row names another run.
      - Injection error is q/Cs, and asymmetric shifter edges put the g10 switch's whole charge on
        g10.
      - medium
-     - PMOS switches on the V1 and rt side, NMOS on g10 and vbo; the g10 side ends a clock before
-       the V1 side through its own shifter. Cs is 0.29 pF.
+     - PMOS switches on the V1 and rt side, NMOS on g10 and vbo. Cs is 0.29 pF. The g10 side
+       first ended a clock before the V1 side through its own shifter. Since the third round both
+       switches of a pair switch together from one phase, so the shifters' unequal edges no longer
+       skew a pair.
      - Row idd against the refresh-settled current; the Iq benches' reference drivers.
      - Met for the rows. Cb settles within about 6 mV of rt - vbo at tt (ripple study, schematic), about 2% of Iq, and the Iq rows compare against a driver with the same offset.
    * - DR19
@@ -256,7 +258,7 @@ schematic at all five corners unless a row names another run.
      - A replica at another drain voltage and current density gives M9 and M10 unequal currents
        at V1 = rt, so Iq drifts after every hold.
      - medium
-     - Hold is the refresh at clk/5, one target. rt has a cascode that holds its NMOS drain near
+     - Hold is the refresh at clk/6, one target. rt has a cascode that holds its NMOS drain near
        out, and its PMOS is sized for its short drain. The Iq rows take their reference from a
        driver whose refresh has settled.
      - Rows startup, ramp_idd and supply_step_idd at every corner.
@@ -264,6 +266,62 @@ schematic at all five corners unless a row names another run.
    * - DR22
      - The top carried no refresh phases and only five shifters.
      - low
-     - The top has the three phase pins and seven shifters.
+     - The top has the phase pins and their shifters: three and seven at first, two (phshare and
+       phpre) and six since the third round.
      - Benches sequence, startup and ramp, which run the phases from the logic.
-     - Fixed. The sequence, start-up and ramp benches run the logic's phases through sg13g2 buffers and the seven shifters.
+     - Fixed. The sequence, start-up and ramp benches run the logic's phases through sg13g2 buffers and the six shifters.
+
+Third round: the refresh with paired edges
+------------------------------------------
+
+The refresh as first built put about 1 mV on out at gain 1 at every share, because the g10-side
+switch opened a clock before the V1-side switch and M10 alone carried its charge for that clock.
+The paired scheme, in which both switches of a pair switch together from one phase through a local
+inverter and rhigh gate resistors, was reviewed from the specification and the plan alone by one
+independent reading, and built with the fixes below. The figures come from the runs that each row
+names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 17 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR23
+     - The PMOS and NMOS charges balance only at one corner. On the schematic the ripple needs the
+       PMOS switch at L 0.6 um or more at ss_cold and at 0.53 um or less at ff_hot, so no length
+       meets 10 uV at every corner, and a lower refresh rate barely helps because each kick decays
+       with the gain-8 loop.
+     - high
+     - No fix in this round. Switches of one type cancelling each other, for example same-type
+       dummies on the opposite edge, are the next case. The ripple row stays listed with its best
+       figure.
+     - Row refresh_ripple at every corner; settle_g1 at every corner.
+     - RIPPLE_STATUS
+   * - DR24
+     - With the complements made inside the core, each phase line that couples into V1 or g10
+       adds several units of charge against the fraction of one unit that the PMOS length trims,
+       so the extracted core loses the balance.
+     - high
+     - The gate resistors are folded beside the switches, so the gate nets after them need no spine;
+       the gate nets keep a free track on each side; the refresh nets take the lowest tracks of each
+       channel and V1, g10 and the plates the highest; each refresh switch's drain to V1 or g10
+       sits beside a quiet gate. The coupling of every refresh net to V1 and g10, other than a switch's
+       own gate to its own drain, came to at most 0.06 fF in the extraction, above the 0.01 fF that
+       the reading asked for.
+     - Rows refresh_ripple and settle_g1 on the extracted core at every corner; the coupling
+       figures of the extracted netlist (design notes).
+     - COUPLING_STATUS
+   * - DR25
+     - Ripple figures of a few microvolts lie near the solver's own tolerance on out, and an error
+       that repeats every refresh period would count as ripple.
+     - medium
+     - The ripple deck states its options (gear, reltol 1e-5, vntol 1e-8). Its floor was shown once
+       at tt on the extracted core.
+     - Runs of the ripple bench at tt outside CI: phases held in the sharing state, and reltol 1e-6.
+     - Met. With the phases static the bench gave 0.31 uV rms, and at reltol 1e-6 the ripple moved
+       from 19.23 to 19.09 uV rms, both within 1 uV.

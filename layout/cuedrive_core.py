@@ -53,7 +53,7 @@ SPACED_NETS = {"v1", "g10", "gsn", "gsp", "gpn", "gpp"}
 # Every 3.3 V refresh edge that couples into V1, g10 or the plates of Cs kicks out, so in each
 # channel the refresh nets take the lowest tracks, each pair's together, and those nodes the highest.
 REFRESH_ORDER = ["gsn", "phshare", "shareb", "gsp", "gpn", "phpre", "preb", "gpp"]
-QUIET_NETS = {"v1", "g10", "cst", "csb"}
+QUIET_NETS = {"v1", "g10", "csv", "csg"}
 
 
 # DEVICES
@@ -112,8 +112,8 @@ ROWS = [
         Mos("M10", "n", 16, 0.5, 4, "out", "g10", "vss"),
         Mos("MCN", "n", 4, 0.5, 1, "r1", "vbo", "vss"),
         Mos("MTC", "n", 1, 0.5, 1, "rt", "rt", "rtc"),
-        Mos("SBO", "n", 0.3, 0.45, 1, "vbo", "gpn", "csb"),
-        Mos("SG10", "n", 0.3, 0.45, 1, "g10", "gsn", "csb"),
+        Mos("SBO", "n", 0.3, 0.45, 1, "vbo", "gpn", "csg"),
+        Mos("SG10", "n", 0.3, 0.45, 1, "g10", "gsn", "csg"),
         Mos("MT10", "n", 1, 0.5, 1, "rtc", "vbo", "vss"),
         Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss"),
         Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss"),
@@ -129,8 +129,8 @@ ROWS = [
         Mos("M0", "p", 5, 2, 1, "tail", "vbp", "vdd"),
         Mos("M9", "p", 35, 0.5, 7, "out", "v1", "vdd"),
         Mos("M9R", "p", 5, 0.5, 1, "r1", "r1", "vdd"),
-        Mos("SRT", "p", 0.3, 0.55, 1, "rt", "gpp", "cst"),
-        Mos("SV1", "p", 0.3, 0.55, 1, "v1", "gsp", "cst"),
+        Mos("SRT", "p", 0.3, 0.55, 1, "rt", "gpp", "csv"),
+        Mos("SV1", "p", 0.3, 0.55, 1, "v1", "gsp", "csv"),
         Mos("MT9", "p", 3, 0.5, 1, "rt", "rt", "vdd"),
         Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd"),
         Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd"),
@@ -148,7 +148,7 @@ ROWS = [
 ]
 
 CAPACITORS = [  # name, top plate, bottom plate, side in um, in the column from its bottom or above the rows
-    ("CS", "cst", "csb", 14, "column"),
+    ("CS", "csg", "csv", 14, "column"),
     ("CC1", "out", "s8", 40, "column"),
     ("CB", "v1", "g10", 30, "column"),
     ("CP1", "vdd", "v1", 10, "rows"),

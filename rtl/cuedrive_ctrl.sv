@@ -3,7 +3,7 @@
 
 module cuedrive_ctrl #(
     parameter int HOLD_CYCLES = 512,  // 10.24 us at 50 MHz, at least 500
-    parameter int REFRESH_DIV = 32    // refresh period after hold in clocks, at least 5
+    parameter int REFRESH_DIV = 32    // refresh period after hold in clocks, at least 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,8 +19,8 @@ module cuedrive_ctrl #(
   localparam logic [COUNT_BITS-1:0] HOLD_LAST = COUNT_BITS'(HOLD_CYCLES - 1);
   localparam logic [3:0] GAIN_ONE = 4'b0001;
 
-  if (REFRESH_DIV < 5) begin : g_refresh_div_check
-    $error("cuedrive_ctrl: REFRESH_DIV must be at least 5");
+  if (REFRESH_DIV < 6) begin : g_refresh_div_check
+    $error("cuedrive_ctrl: REFRESH_DIV must be at least 6");
   end
 
   // RESET RELEASE
@@ -95,15 +95,16 @@ module cuedrive_ctrl #(
     end
 
   // REFRESH PHASES
-  // Five clocks is the shortest period, with precharge, a gap, two share clocks and a gap. Hold
-  // runs the refresh at that period. The share lasts two clocks so that Cs settles across Cb
-  // through its two switches in series, about 110 kOhm against 0.25 pF, a time constant of a few
-  // tens of ns.
+  // Six clocks is the shortest period, with two precharge clocks, a gap, two share clocks and a
+  // gap. Hold runs the refresh at that period. Precharge and share last two clocks each because
+  // the minimum switches settle Cs in a few tens of ns. With one precharge clock Cs kept a third of
+  // its last share, and the refresh took twice as long to recover.
   localparam int PHASE_BITS = $clog2(REFRESH_DIV);
   localparam logic [PHASE_BITS-1:0] PHASE_PRE = '0;
-  localparam logic [PHASE_BITS-1:0] PHASE_SHARE = PHASE_BITS'(2);
-  localparam logic [PHASE_BITS-1:0] PHASE_SHARE_LAST = PHASE_BITS'(3);
-  localparam logic [PHASE_BITS-1:0] FAST_LAST = PHASE_BITS'(4);
+  localparam logic [PHASE_BITS-1:0] PHASE_PRE_LAST = PHASE_BITS'(1);
+  localparam logic [PHASE_BITS-1:0] PHASE_SHARE = PHASE_BITS'(3);
+  localparam logic [PHASE_BITS-1:0] PHASE_SHARE_LAST = PHASE_BITS'(4);
+  localparam logic [PHASE_BITS-1:0] FAST_LAST = PHASE_BITS'(5);
   localparam logic [PHASE_BITS-1:0] SLOW_LAST = PHASE_BITS'(REFRESH_DIV - 1);
 
   logic [PHASE_BITS-1:0] phase_count;
@@ -122,7 +123,7 @@ module cuedrive_ctrl #(
       phi_share_o <= 1'b0;
     end else begin
       phase_count <= phase_next;
-      phi_pre_o   <= phase_next == PHASE_PRE;
+      phi_pre_o   <= phase_next == PHASE_PRE || phase_next == PHASE_PRE_LAST;
       phi_share_o <= phase_next == PHASE_SHARE || phase_next == PHASE_SHARE_LAST;
       if (phase_next == PHASE_PRE) fast <= hold;
     end

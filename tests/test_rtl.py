@@ -63,8 +63,9 @@ def test_self_check_catches_a_missing_overlap(tmp_path):
 
 
 SHARE_LINE = "phi_share_o <= phase_next == PHASE_SHARE || phase_next == PHASE_SHARE_LAST;"
+PRE_LINE = "phi_pre_o   <= phase_next == PHASE_PRE || phase_next == PHASE_PRE_LAST;"
 
-# share of one clock, of three and of none, precharge running into the share phase
+# share of one clock, of three and of none, precharge of one clock, precharge running into the share
 BROKEN_SCHEDULES = [
     (
         SHARE_LINE,
@@ -82,7 +83,12 @@ BROKEN_SCHEDULES = [
         "0 share phases in a period, not one",
     ),
     (
+        PRE_LINE,
         "phi_pre_o   <= phase_next == PHASE_PRE;",
+        "precharge shorter than two clocks",
+    ),
+    (
+        PRE_LINE,
         "phi_pre_o   <= phase_next <= PHASE_SHARE;",
         "precharge overlaps the share phase",
     ),
@@ -102,10 +108,10 @@ def test_self_check_catches_a_broken_schedule(tmp_path, line, broken_line, messa
 
 
 def test_self_check_passes_at_the_shortest_period(tmp_path):
-    options = ["-P", "cuedrive_ctrl_check.SHORT_DIV=5"]
+    options = ["-P", "cuedrive_ctrl_check.SHORT_DIV=6"]
     result = run_check(compile_rtl(tmp_path, "cuedrive_ctrl_check", [SOURCES[0], CHECK], options))
     assert re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE) == ["0"], result.stdout
-    assert "(REFRESH_DIV 5)" in result.stdout
+    assert "(REFRESH_DIV 6)" in result.stdout
     assert result.returncode == 0, result.stdout + result.stderr
 
 
@@ -117,7 +123,7 @@ def test_short_refresh_period_is_rejected(tmp_path):
             "-s",
             "cuedrive_ctrl_check",
             "-P",
-            "cuedrive_ctrl_check.SHORT_DIV=4",
+            "cuedrive_ctrl_check.SHORT_DIV=5",
             "-o",
             str(tmp_path / "short.vvp"),
             str(SOURCES[0]),
@@ -127,7 +133,7 @@ def test_short_refresh_period_is_rejected(tmp_path):
         text=True,
     )
     assert result.returncode != 0
-    assert "REFRESH_DIV must be at least 5" in result.stdout + result.stderr
+    assert "REFRESH_DIV must be at least 6" in result.stdout + result.stderr
 
 
 COSIM_ORDER = """

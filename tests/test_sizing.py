@@ -80,8 +80,17 @@ def test_netlist_reader_places_devices_on_v1(tmp_path):
     assert not design.estimates
 
 
+def test_netlist_reader_leaves_out_a_refresh_switch(tmp_path):
+    netlist = with_lines(tmp_path, "XCS csg csv cap_cmim w=14u l=14u",
+                         "XSV1 v1 gsp csv vdd sg13_hv_pmos w=0.3u l=0.55u")
+    design = size_core.read_netlist(netlist, size_core.load_config(CONFIG))
+    assert "XSV1" in design.unmodelled
+    assert design.clamps == []
+
+
 @pytest.mark.parametrize("line, message", [
     ("XMX v1 vbo vss vss sg13_hv_nmos w=4u l=0.5u", "diode"),
+    ("XMX v1 gsp csv vdd sg13_hv_pmos w=0.3u l=0.55u", "diode"),
     ("XCX v1 out cap_cmim w=10u l=10u", "not modelled"),
     ("C1 v1 vss 100f", "kit subcircuit"),
 ])

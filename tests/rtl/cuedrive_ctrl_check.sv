@@ -222,11 +222,11 @@ module cuedrive_ctrl_check #(
     expect_gain(4'b0010, "gain held at the pins after a second reset");
 
     // REFRESH AFTER HOLD
-    // Two holds give about HOLD_CYCLES / 5 fast periods each.
+    // Two holds give about HOLD_CYCLES / 6 fast periods each.
     cycles(12 * (SHORT_DIV > REFRESH_DIV ? SHORT_DIV : REFRESH_DIV));
-    check(phases.fast_periods >= 2 * (HOLD_CYCLES / 5 - 1), "too few fast periods");
+    check(phases.fast_periods >= 2 * (HOLD_CYCLES / 6 - 1), "too few fast periods");
     check(phases.slow_periods >= 10, "too few periods after hold");
-    check(short_phases.fast_periods >= 2 * (HOLD_CYCLES / 5 - 1), "too few fast periods, short");
+    check(short_phases.fast_periods >= 2 * (HOLD_CYCLES / 6 - 1), "too few fast periods, short");
     check(short_phases.slow_periods >= 10, "too few periods after hold, short");
     $display("periods = %0d fast %0d slow (REFRESH_DIV %0d), %0d fast %0d slow (REFRESH_DIV %0d)",
              phases.fast_periods, phases.slow_periods, REFRESH_DIV, short_phases.fast_periods,
@@ -251,7 +251,7 @@ module cuedrive_ctrl_phase_check #(
     input logic phi_pre
 );
 
-  localparam int FAST_PERIOD = 5;
+  localparam int FAST_PERIOD = 6;
 
   int failures = 0;
   int fast_periods = 0;
@@ -279,6 +279,7 @@ module cuedrive_ctrl_phase_check #(
   logic hold_before = 1'b1;
   logic fast = 1'b1;
   int   share_width = 0;
+  int   pre_width = 0;
   int   shares = 0;  // share phases in the running period
   int   clocks = 0;
   int   period = 0;  // expected length of the running period, 0 before the first one
@@ -288,6 +289,7 @@ module cuedrive_ctrl_phase_check #(
     if (!rst_n) begin
       check({phi_share, phi_pre} === 2'b00, "phase high in reset");
       share_width = 0;
+      pre_width   = 0;
       period      = 0;
     end else begin
       check((^{phi_share, phi_pre}) !== 1'bx, "phase unknown");
@@ -298,7 +300,12 @@ module cuedrive_ctrl_phase_check #(
       check(!(phi_share && pre_before), "no clock from precharge to share");
 
       // Widths
-      check(!(phi_pre && pre_before), "precharge longer than one clock");
+      if (phi_pre) pre_width++;
+      if (phi_pre && pre_width == 3) check(1'b0, "precharge longer than two clocks");
+      if (pre_before && !phi_pre) begin
+        check(pre_width >= 2, "precharge shorter than two clocks");
+        pre_width = 0;
+      end
       if (phi_share && !share_before) shares++;
       if (phi_share) share_width++;
       if (phi_share && share_width == 3) check(1'b0, "share phase longer than two clocks");

@@ -15,12 +15,12 @@ The amplifier is a two-stage class-AB design with recycling current-buffer Mille
                                |                 ^ refresh phases (3.3 V)
                         [4 gain switches] <---- out, t2, t4, t8 ---- [ladder 4R 2R R R] ---- vmid 1.3 V
                                ^ en, enb (3.3 V)
-                        [7 level shifters]
-                               ^ sel1 sel2 sel4 sel8, phv1 phg10 phpre (1.2 V)
+                        [6 level shifters]
+                               ^ sel1 sel2 sel4 sel8, phshare phpre (1.2 V)
   clk, rst_n, gain[3:0] ---> [cuedrive_ctrl, SystemVerilog on vddd]
 ```
 
-The control logic runs the refresh every 5 clocks while hold lasts after reset and every 32 clocks after it. The clock must run, at 25 MHz at least, for the quiescent current to recover within 35 us of a disturbance.
+The control logic runs the refresh every 6 clocks while hold lasts after reset and every 32 clocks after it. The clock must run, at 25 MHz at least, for the quiescent current to recover within 35 us of a disturbance.
 
 ## Results
 

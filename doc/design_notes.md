@@ -24,7 +24,7 @@ g10 or vbo side, switch together from one phase. A local inverter drives the PMO
 gate is fed through 300 kOhm of rhigh, so the two edges are slow and equal. The PMOS channel charge
 on V1 and the NMOS charge on g10 then form a differential step on Cb, which moves M9 and M10 against
 each other and leaves out nearly still. The PMOS switches are L 0.55 um against the NMOS's 0.45 um
-for that balance. The logic runs the refresh every 5 clocks while hold is high and every
+for that balance. The logic runs the refresh every 6 clocks while hold is high and every
 32 clocks after, so at a 50 MHz clock tau is about 0.7 us in hold and 4.5 us after, and 9 us at the
 lowest stated clock of 25 MHz. The three-diode pseudo-resistors
 stay as the DC path when the clock stops. The hold switch and its rhigh are gone.
@@ -100,10 +100,11 @@ from the same run, averaged over whole refresh periods.
   hv PMOS at L 0.5 um carries about 45% more at the longer drain. The replica PMOS is therefore
   wider than its share (M9 over 12 against M10 over 16), which leaves V1 within 3 mV of rt at tt,
   and the rt NMOS has a cascode that holds its drain near out.
-- **Hold at clk/5.** A period holds precharge, a gap, two share clocks and a gap, so hold runs the
-  refresh at clk/5 rather than clk/4. The share takes two clocks because Cs settles across Cb through
-  two switches in series. With the first scheme, three phases and the g10 side ending a clock before
-  the V1 side, five clocks were the shortest period as well.
+- **Hold at clk/6.** A period holds two precharge clocks, a gap, two share clocks and a gap, so hold
+  runs the refresh at clk/6 rather than clk/4. Precharge and share take two clocks each because the
+  minimum switches settle Cs in tens of ns (incomplete precharge, below). With the first scheme,
+  three phases and the g10 side ending a clock before the V1 side, five clocks were the shortest
+  period.
 - **Recovery at the lowest clock.** With Cs at Cb/9 (0.15 pF) and the refresh at 25 MHz/32, the
   supply current was still 6 to 8% off 35 us after a 0.3 V supply step (supply_step bench, tt,
   ff_cold, ff_hot), too close to the 10% row. Cs is now 0.29 pF, which halves tau, and the worst
@@ -138,8 +139,32 @@ from the same run, averaged over whole refresh periods.
      ff_cold, but 15.7 uV at ss_cold and 14.3 uV at ff_hot. No single PMOS length balances the
      charges at every corner, and the scheme drops the g10 side's early opening, which changes the
      architecture.
-  The row stays open until the whole specification is built. A charge balance that tracks process
-  and supply, or a refresh that shares only in a gap of the ADC's sampling, are the next cases.
+  4. The third scheme, built after its review (design review, third round). On the extracted core
+     it first gave 61 uV at tt (ripple bench, extracted), against 4.2 uV on the schematic. The
+     phase lines ran as long spines beside each other, the slow gate nets behind 300 kOhm picked
+     up 1 to 3 fF from their neighbours, and the PMOS gate took a heavier load than the NMOS gate,
+     so the pair's edges drifted apart by 1 to 2 ns. A PMOS length of 0.45 to 0.65 um moved the
+     figure only between 48 and 71 uV. Each gate resistor is now two rhigh legs folded beside the
+     switches, so the gate nets stay in their switch's channel, and the gate nets keep a free
+     track on each side, away from V1 and g10. That gave 34 uV and then 19.2 uV at tt
+     (RIPPLE_FIGURES).
+  The row stays open until the whole specification is built. Switches of one type cancelling
+  each other, a charge balance that tracks process and supply, or a refresh that shares only in a
+  gap of the ADC's sampling, are the next cases. Zeroing the extracted couplings of the refresh
+  nets to rt in a copy of the netlist brought the tt figure to 11.9 uV, so rt's neighbours in the
+  layout are the next lever.
+
+- **Refresh kicks on the step.** With the g10 switch opening a clock before the V1 switch, out moved
+  by about 1 mV at gain 1 in every refresh period, so the 0.1% band of the 1 V step was not held at
+  tt, ff_cold and ff_hot (sign-off run of the first drawn core). With the paired edges the step
+  settles in 0.50 us at tt (step bench, extracted).
+- **Incomplete precharge.** After a 20 us overload at gain 8 the supply current took 25.9 us to come
+  within 1% at tt (overload bench, extracted), and Cb's error decayed with about 10 us against the
+  3 us of tau = Cb/(f_ref Cs). One precharge clock left Cs about a third of its last share, since
+  the minimum switches with rhigh gates need tens of ns. With two precharge clocks the same run
+  gave 11.9 us. A refresh at clk/24 gave 19.2 us. The clamped overload itself moves g10 to -0.17 V
+  at tt and Cb about 90 mV off, through the plate parasitics of Cs, which the extracted core adds
+  and the kit's cap_cmim model leaves out, so the schematic recovered in 13.9 us.
 
 ## Simulator and co-simulation notes
 
@@ -162,6 +187,15 @@ from the same run, averaged over whole refresh periods.
   a run-rate edge stopped the time step too. The stand-in now drives the pins through 1 kOhm with
   3 ns edges at the run rate only. The sequence, start-up and ramp benches run the logic itself
   through buffer cells.
+- **Current tolerance.** With the paired refresh on the extracted core, the overload bench at tt
+  stopped on a time step of 2.5e-20 s at the end of a refresh edge, each time at another edge
+  with a tighter reltol, trapezoidal integration, a 5 ns maximum step or a shunt on every node.
+  Ideal resistors in place of the rhigh gates did not cure it either. A current tolerance of
+  100 pA (abstol 1e-10, chgtol 1e-15) let the run finish, and every clocked bench now sets it.
+  Edges of 5 ns in the phase stand-in also let it finish.
+- **Release on the ramp's end.** At the 3.0 V corners vdd reaches 3.0 V as the ramp ends, and a
+  reset release at that instant set two breakpoints a rounding error apart in the start-up and
+  ramp benches. The release now comes 1 ns later.
 - **Clocked records.** Each refresh edge costs a few hundred time steps, so a THD record with the
   refresh running takes about a million steps. The THD rows run with the clock stopped in the
   sharing state, and `make thd-clocked` runs the 5 kHz record with the refresh at 50 MHz.
