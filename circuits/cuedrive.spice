@@ -32,6 +32,12 @@ CWPH1 phshare_hv vss 5f                                    ; shifters to the cor
 CWPH2 phpre_hv vss 5f
 CWPH3 phshareb vss 5f                                      ; the phase shifters' unused complements, to the core edge
 CWPH4 phpreb vss 5f
+CWLG1 sel1 vss 50f                                         ; logic to the shifters' inputs, about 300 um
+CWLG2 sel2 vss 50f
+CWLG4 sel4 vss 50f
+CWLG8 sel8 vss 50f
+CWLGS phshare vss 50f
+CWLGP phpre vss 50f
 .ends cuedrive_open
 
 * CLOSED LOOP

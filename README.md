@@ -2,7 +2,7 @@
 
 cuedrive is a programmable-gain driver for capacitive loads in IHP SG13G2. It takes a sensor signal around a 1.3 V mid-scale and drives a pad, a board trace and an ADC sampling network of 75 to 125 pF with a non-inverting gain of 1, 2, 4 or 8. It runs from 3.0 to 3.6 V over -40 to 125 C and draws about 62 uA at 3.3 V.
 
-The amplifier is a two-stage class-AB design with recycling current-buffer Miller compensation. The rppd-degenerated NMOS sinks of the PMOS folded-cascode first stage also serve as the current buffer: the cap_cmim Cc runs from the output to the source of M8, so compensation costs no extra device or current. The output stage is a PMOS common-source device driven directly from the first stage and an NMOS device driven through a cap_cmim level shift Cb. A switched capacitor refreshes Cb towards a replica of the first stage's quiescent level, clocked by the control logic, so the quiescent current recovers after a supply step, a power-up with the input low or an overload.
+The amplifier is a two-stage class-AB design with recycling current-buffer Miller compensation. The rppd-degenerated NMOS sinks of the PMOS folded-cascode first stage also serve as the current buffer: the cap_cmim Cc runs from the output to the source of M8, so compensation costs no extra device or current. The output stage is a PMOS common-source device driven directly from the first stage and an NMOS device driven through a cap_cmim level shift Cb. A switched capacitor refreshes Cb towards a replica of the first stage's quiescent level, clocked by the control logic, so the quiescent current recovers after a supply step, a power-up with the input low or an overload. The two switches of each refresh pair open and close together from one phase, so that their charges cancel at the output.
 
 ```
                           vdd 3.3 V
@@ -81,7 +81,7 @@ The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every dev
 
 ### Layout
 
-`make layout` draws the core with `layout/cuedrive_core.py` (gdstk, with the kit's KLayout PCells for the devices) into `build/gds/cuedrive_core.gds`: 125.9 um by 96.9 um, 12,205 um2. The input pair is interleaved ABBAABBA with dummies at both ends, M7/M8, M3/M4 and R1/R2 stand side by side with dummies, and tap strips and well ties surround every row. `signoff run signoff/cuedrive_core.toml` checks it in the kit's KLayout DRC deck and netgen LVS, runs the project's own LU.b and wide-metal measurement (`layout/rules.py`) and the loop with the extracted core, and catches the planted layout fault. `signoff/cuedrive.toml` simulates the extracted core in every bench. `layout/cuedrive_core.png` was made by `make layout-png`.
+`make layout` draws the core with `layout/cuedrive_core.py` (gdstk, with the kit's KLayout PCells for the devices) into `build/gds/cuedrive_core.gds`: 148.5 um by 112.7 um, 16,469 um2 (figure area_um2 of `signoff run signoff/cuedrive_core.toml`). The input pair is interleaved ABBAABBA with dummies at both ends, M7/M8, M3/M4 and R1/R2 stand side by side with dummies, and tap strips and well ties surround every row. The refresh's rhigh gate resistors stand in two columns right of the rows, each folded so that both its heads reach the channel of its switch's gate, and the refresh nets keep to the far side of each channel from V1, g10 and Cs's plates. `signoff run signoff/cuedrive_core.toml` checks it in the kit's KLayout DRC deck and netgen LVS, runs the project's own LU.b and wide-metal measurement (`layout/rules.py`) and the loop with the extracted core, and catches the planted layout fault. `signoff/cuedrive.toml` simulates the extracted core in every bench. `layout/cuedrive_core.png` was made by `make layout-png`.
 
 ![core layout](layout/cuedrive_core.png)
 

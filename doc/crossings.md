@@ -2,6 +2,8 @@
 
 The five sign-off corners pair slow transistors with a low supply and slow passives, and fast ones with a high supply and fast passives. We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges also allow, by `make crossings` (configuration mk/crossings.toml, which adds these corners to signoff/cuedrive.toml).
 
+The runs below were made with the first refresh scheme, before the paired refresh edges and the two-clock precharge. They have not been run again since.
+
 | Corner | MOS | Supply | Temperature | Passives | vddd |
 |---|---|---|---|---|---|
 | x_ss_cold_3v6 | ss | 3.6 V | -40 C | worst | 1.32 V |

@@ -193,6 +193,10 @@ from the same run, averaged over whole refresh periods.
   Ideal resistors in place of the rhigh gates did not cure it either. A current tolerance of
   100 pA (abstol 1e-10, chgtol 1e-15) let the run finish, and every clocked bench now sets it.
   Edges of 5 ns in the phase stand-in also let it finish.
+- **Logic-side wire loads.** The phase pins had only the shifters' input gates and the bench's
+  1 kOhm, a node of a few ps, and the transfer bench at ff_cold stopped on a collapsed time step
+  there at the end of a refresh edge. 50 fF on each of the six shifter inputs, the estimated wire
+  from the logic, let it finish, as a pulse stand-in also did.
 - **Release on the ramp's end.** At the 3.0 V corners vdd reaches 3.0 V as the ramp ends, and a
   reset release at that instant set two breakpoints a rounding error apart in the start-up and
   ramp benches. The release now comes 1 ns later.
@@ -205,12 +209,15 @@ from the same run, averaged over whole refresh periods.
 signoff/pending lists the rows and the parts of the plan that are not built yet, each with its
 reason, and the sign-off run prints it after its verdict.
 
-- The refresh ripple misses its row (above). It also puts about 0.5 mV kicks on out at gain 1, which
-  the transfer and sequence benches step around by averaging over whole refresh periods.
-- Overload recovery is slower than before the refresh: the clamped V1 and g10 leave Cb about
-  14 mV off through the parasitic charge of the floating plates, and the refresh takes it back.
-  The row holds, with the figures in the README.
+- The refresh ripple misses its row (above). The transfer and sequence benches average over whole
+  refresh periods, so its kicks do not enter their gain figures.
+- An overload still moves Cb by tens to hundreds of mV through the plate parasitics of Cs, most at
+  ss_cold, and the refresh takes it back. Placing Cs beside its switches would shorten the plate
+  wiring, which is most of that parasitic.
 - The phase margin at gain 1, 125 pF, on the extracted core is close to its row at ff_hot, because
   the core's wiring adds capacitance on V1 and g10. Shorter V1 and g10 tracks are the first lever.
+- Some clocked runs stop on a collapsed time step at the end of a refresh edge (simulator notes).
+  The pending list names each one.
+- The spread of the quiescent current with the refresh running over mismatch was not run.
 
 The review cases and the run that covers each are in the design review table.
