@@ -60,7 +60,9 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 set num_threads=1
 save i(vdd) i(vddref) v(out) v(outref)
 let t_stop = t_check + window/2
-tran 20n $&t_stop
+* Steps of at most 10 ns: with 20 ns, a step that landed on a refresh edge ended on a collapsed
+* time step at node phpre in the sign-off run (design notes, simulator notes).
+tran 20n $&t_stop 0 10n
 let t_from = t_check - window/2
 meas tran idd_after avg i(vdd) from=$&t_from to=$&t_stop
 meas tran idd_ref avg i(vddref) from=$&t_from to=$&t_stop

@@ -55,7 +55,9 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .control
 set num_threads=1
 save i(vdd) v(out)
-tran 10n 170u 0 20n
+* Steps of at most 10 ns: with 20 ns, a step that landed on a refresh edge ended on a collapsed
+* time step at node phpre in the sign-off run (design notes, simulator notes).
+tran 10n 170u 0 10n
 
 * QUIET STRETCHES
 let since = time - ref_start

@@ -124,7 +124,15 @@ let charge_ref = integ(i(vddref))
 let area_ref = integ(v(outref))
 let ready_now = v(ready)
 linearize charge charge_ref area_ref ready_now
+* The record ends a quarter clock past the grid, since the ramp ends 70 ns past a whole
+* millisecond, and linearize puts its last point a clock step past the last one inside, beyond
+* the data, where the integrals stop growing. That point is dropped: kept, it made the last
+* period's averages low by a quarter clock in 32, 10.2 mV of out and 0.8 % of the current at every
+* corner, which the reference check took for a driver still moving.
 let points = length(time)
+if time[points-1] > stop
+  let points = points - 1
+end
 let half = run_div/2
 let span = run_div*tclk
 let centre = time[half,points-1-half]

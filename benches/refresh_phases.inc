@@ -17,3 +17,14 @@ Bshare share_src 0 v={vddd/2*(
 + - tanh(((time - ref_start - phase_period*floor((time - ref_start)/phase_period)) - 5*tclk - edge/2)/edge_tau))}
 Rpre pre_src phpre 1k
 Rshare share_src phshare 1k
+* Breakpoints ahead of the edges. The tanh edges set no breakpoints, so the time step grew to its
+* maximum in the quiet stretches, and a step that landed inside an edge failed to converge and
+* every step cut from there failed too, down to a collapsed time step (design notes, simulator
+* notes). These two sources drive only their own resistors: their corners, 4 edge_tau and again
+* 0.2 edge ahead of the centre of each phase edge, are breakpoints at which the step starts small.
+Vbrkpre brk_pre 0 pulse(0 1 {ref_start + 2*tclk + edge/2 - 4*edge_tau} {edge} {edge}
++ {phase_period - 2*tclk - 3.5*edge} {phase_period})
+Vbrkshare brk_share 0 pulse(0 1 {ref_start + 3*tclk + edge/2 - 4*edge_tau} {edge} {edge}
++ {2*tclk - edge} {phase_period})
+Rbrkpre brk_pre 0 1k
+Rbrkshare brk_share 0 1k

@@ -61,7 +61,7 @@ A row marked as listed stands in signoff/pending with its reason.
      - Row function (transfer bench) at gain 8 at every corner, and dc_loop_db of the loop bench.
      - Met for the rows. The DC gain row (operating points at two input levels, every gain) holds at
        every corner, and the V1 clamp was made smaller for it (design notes). dc_loop_db read
-       at 0.1 Hz with the clock stopped still falls below our 84 dB budget at gain 8 at the
+       at 0.1 Hz with the clock stopped still falls below the plan's 84 dB budget at gain 8 at the
        hot corners.
    * - DR5
      - At a fixed bias current the thermal noise grows with temperature, so a core that meets
@@ -70,8 +70,9 @@ A row marked as listed stands in signoff/pending with its reason.
      - Noise budget set at 125 C and Gm1 of at least 45 uS. The sizing script prints the noise
        share of each device group.
      - Row dr_g1 at every corner.
-     - Met. The signoff run, schematic, gives 81.6 dB at ss_hot and 81.9 dB at ff_hot. The bench
-       prints only the total, so the per-device shares come from the sizing script's model alone.
+     - Met. The sign-off run gives 81.3 dB at ss_hot, the lowest corner, and 84.0 dB at tt
+       (extracted core). The bench prints only the total, so the per-device shares come from the
+       sizing script's model alone.
    * - DR6
      - An overload swings V1 by volts. Cb carries this to M10's gate, the pseudo-resistor diodes
        conduct and Cb loses charge, so Iq stays wrong for seconds when warm and hours when cold.
@@ -79,12 +80,13 @@ A row marked as listed stands in signoff/pending with its reason.
      - A PMOS diode each way clamps V1 to r1, a replica of its quiescent level. The
        pseudo-resistors have three diodes each way.
      - Overload bench at every corner, project row overload_recovery (at most 20 us).
-     - Open since the refresh (listed in signoff/pending). The clamp still keeps the pseudo-
-       resistors off, but the row overload_recovery now misses at tt, ss_cold and ss_hot
-       (README results table): the clamped V1 and g10 leave Cb about 14 mV off through the
-       parasitic charge of the floating Cs plates, and the supply current takes longer than
-       20 us to come within 1%. A Cs of twice the size made it slower, not faster (24.9 us at
-       tt, 39.9 us at ss_hot, overload bench, schematic core).
+     - Open at ss_cold (listed in signoff/pending). The clamp still keeps the pseudo-resistors
+       off. With two precharge clocks and Cs's top plate on the g10 side the sign-off run gives
+       8.6 us at tt, 15.7 us at ss_hot and 3.0 us at ff_hot, but 22.7 us at ss_cold, where the
+       overload moves Cb furthest through the parasitic charge of the floating Cs plates; the
+       run at ff_cold stopped on a collapsed time step and gives no figure (design notes). A Cs
+       of twice the size had made it slower, not faster (24.9 us at tt, 39.9 us at ss_hot,
+       overload bench, schematic core, before the plate swap).
    * - DR7
      - Hold is counted from reset, not from the supply. A reset released while vdd still ramps
        leaves Cb charged to the wrong level and ready high with Iq far off.
@@ -92,7 +94,7 @@ A row marked as listed stands in signoff/pending with its reason.
      - rst_n stays low until vdd reaches 3.0 V and vddd 1.08 V, from the chip's supervisor. The
        macro has no supply monitor of its own, because it would duplicate the chip's.
      - Start-up bench with a 20 us ramp, reset released at 3.0 V and a 50 MHz clock.
-     - Met where the start-up bench gives a figure (README results table). The record now ends 45 us
+     - Met at every corner: 10.6 us at worst (ss_hot) in the sign-off run. The record ends 45 us
        after release.
    * - DR8
      - No corner run made the level shifters flip, and at slow NMOS, 1.08 V and -40 C the latch
@@ -172,8 +174,8 @@ Second round: the level shift's memory
 The first build showed that Cb keeps V1 - vbo from the end of hold (C1 and C2 above). A current
 monitor with a re-hold from the logic was reviewed from the specification and the plan alone and
 rejected on DR12 to DR16. The switched-capacitor refresh of Cb towards a replica rt was then
-reviewed the same way (DR17 to DR22) and built. The figures come from the sign-off run of the
-schematic at all five corners unless a row names another run.
+reviewed the same way (DR17 to DR22) and built. The figures come from the sign-off run of this
+change on the extracted core at all five corners unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +202,10 @@ schematic at all five corners unless a row names another run.
      - No comparator. The refresh error is charge injection, and rt is a replica of M9 and M10
        at a twelfth to a sixteenth of their width.
      - Mismatch runs of the idd bench (30 seeds, outside CI) and row offset_sigma.
-     - Open. The Iq spread with the refresh running was not run. The offset sigma is in the README.
+     - Met for the idd row. Over 30 fixed-seed samples at tt with the refresh running, the supply
+       current ranges from 54.0 to 71.3 uA, sigma 4.72 uA (signoff sim of the idd bench with 30
+       samples, extracted core, outside CI), all under the 120 uA row. The offset sigma is in the
+       README.
    * - DR14
      - A window of 15% never corrects a 30 mV supply step, and a re-hold with a signal present
        stores the signal's instantaneous level.
@@ -214,7 +219,7 @@ schematic at all five corners unless a row names another run.
      - No re-hold. The clamp keeps the pseudo-resistors off, and the refresh corrects what an
        overload leaves.
      - Rows overload_recovery (20 us) and long_overload_idd (100 us each way).
-     - Split. The long overload holds its row at every corner. The 20 us overload now misses overload_recovery at tt, ss_cold and ss_hot (listed in signoff/pending), because the clamped V1 and g10 leave Cb about 14 mV off through the floating plates' parasitic charge, and the supply current then takes more than 20 us to come within 1%.
+     - Split. The long overload holds its row at every corner, 0.82 % at worst (ss_cold). The 20 us overload misses overload_recovery at ss_cold only, 22.7 us, and its run at ff_cold gives no figure (see DR6; listed in signoff/pending).
    * - DR16
      - Recovery counted in clock cycles takes longer at a slow clock than the 35 us budget.
      - medium
@@ -246,7 +251,7 @@ schematic at all five corners unless a row names another run.
      - medium
      - Ripple at most 10 uV rms on out at gain 8, in a transient.
      - Row refresh_ripple (bench ripple, gain 8, refresh at 50 MHz).
-     - Open (listed in signoff/pending after three recorded attempts, design notes). The best scheme tried gave 4.1 uV at tt but 15.7 uV at ss_cold.
+     - Open (listed in signoff/pending after four recorded attempts, design notes). The paired scheme gives 20.1 uV at tt and up to 44.2 uV at ff_cold on the extracted core, against 4.2 uV at tt on the schematic.
    * - DR20
      - Each phase edge costs many time steps, so a clocked THD record runs for minutes to hours.
      - medium
@@ -262,7 +267,9 @@ schematic at all five corners unless a row names another run.
        out, and its PMOS is sized for its short drain. The Iq rows take their reference from a
        driver whose refresh has settled.
      - Rows startup, ramp_idd and supply_step_idd at every corner.
-     - Split. supply_step_idd holds at every corner (README results table); startup at ss_hot, ff_cold and ff_hot and ramp_idd give no figure in the CI run and are listed in signoff/pending.
+     - Met. supply_step_idd and startup hold at every corner, and ramp_idd gives 0.09 % at tt and
+       0.11 % at worst (ff_hot), once the ramp bench stopped counting a grid point past its record
+       (design notes). Figures from the CI run (README results table).
    * - DR22
      - The top carried no refresh phases and only five shifters.
      - low
@@ -301,7 +308,9 @@ names.
        dummies on the opposite edge, are the next case. The ripple row stays listed with its best
        figure.
      - Row refresh_ripple at every corner; settle_g1 at every corner.
-     - RIPPLE_STATUS
+     - Not met (listed). On the extracted core the ripple is 20.1 uV at tt, 17.1 uV at ss_cold,
+       17.5 uV at ss_hot, 30.2 uV at ff_hot and 44.2 uV at ff_cold; settle_g1 holds at every
+       corner, 0.67 us at worst (ss_hot).
    * - DR24
      - With the complements made inside the core, each phase line that couples into V1 or g10
        adds several units of charge against the fraction of one unit that the PMOS length trims,
@@ -315,7 +324,9 @@ names.
        the reading asked for.
      - Rows refresh_ripple and settle_g1 on the extracted core at every corner; the coupling
        figures of the extracted netlist (design notes).
-     - COUPLING_STATUS
+     - Partly met. The couplings came to at most 0.06 fF, not 0.01 fF, and the extracted core's
+       ripple (20.1 uV at tt) is five times the schematic's (4.2 uV); zeroing the refresh nets'
+       couplings to rt in a copy of the extracted netlist gave 11.9 uV at tt (design notes).
    * - DR25
      - Ripple figures of a few microvolts lie near the solver's own tolerance on out, and an error
        that repeats every refresh period would count as ripple.

@@ -28,31 +28,31 @@ Every figure below comes from the clean-clone CI run of this change (`bash .ci/r
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 59.4 deg (125 pF) | 51.4 deg, ff_hot 125 pF |
-| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.9 dB (75 pF) | 16.2 dB, ff_cold 75 pF |
-| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.05 MHz | 2.59 MHz, ss_hot |
-| Phase margin, gains 2, 4, 8 | at least 50 deg | 62.2 deg (gain 2, 125 pF) | 54.3 deg, ff_cold gain 2 |
-| Gain margin, gains 2, 4, 8 | at least 10 dB | 14.0 dB (gain 2, 125 pF) | 12.1 dB, ff_cold gain 2 |
-| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh stopped | at most -70 dBc | -113.8 dBc | -92.3 dBc, ff_hot |
-| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch) | at most -80 dBc | -133.0 dBc | -110.6 dBc, ff_hot |
+| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 58.4 deg (125 pF) | 50.5 deg, ff_hot 125 pF |
+| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.8 dB (75 pF) | 16.2 dB, ff_cold 75 pF |
+| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.03 MHz | 2.58 MHz, ss_hot |
+| Phase margin, gains 2, 4, 8 | at least 50 deg | 61.6 deg (gain 2, 125 pF) | 53.5 deg, ff_cold gain 2 |
+| Gain margin, gains 2, 4, 8 | at least 10 dB | 13.9 dB (gain 2, 125 pF) | 12.0 dB, ff_cold gain 2 |
+| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh stopped | at most -70 dBc | -113.6 dBc | -92.2 dBc, ff_hot |
+| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch) | at most -80 dBc | -132.9 dBc | -110.6 dBc, ff_hot |
 | Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.0 dB | 81.3 dB, ss_hot |
-| Settling to 0.1 %, 0.8 to 1.8 V step | at most 2 us | no figure, not met | 0.68 us at ss_hot; tt, ff_cold and ff_hot not settled within the band, listed |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.92 mV | (tt only) |
-| Supply current, 3.3 V, 27 C | at most 120 uA | 63.1 uA | (tt only) |
-| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0042 % | 0.088 %, ss_hot |
-| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.0056 % | (tt only) |
-| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.6 us at ss_cold; ss_hot, ff_cold and ff_hot give no figure, listed |
+| Settling to 0.1 %, 0.8 to 1.8 V step, refresh running | at most 2 us | 0.50 us | 0.67 us, ss_hot |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.95 mV | (tt only) |
+| Supply current, 3.3 V, 27 C | at most 120 uA | 62.9 uA | (tt only) |
+| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0057 % | 0.090 %, ss_hot |
+| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.013 % | (tt only) |
+| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.6 us, ss_hot |
 | Gain error at DC, every gain, project row | at most 0.1 % | 0.0030 % | 0.064 %, ff_hot |
-| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 4.4 % (falling) | 9.3 %, ss_hot falling |
-| The same with a 5 kHz sine on the input, project row | within 10 % | 3.0 % | 6.3 %, ss_hot |
-| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.07 % | 0.64 %, ss_hot |
-| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.04 % | 2.7 %, ss_cold |
-| Supply current 35 us after a 1 ms ramp, project row | within 10 % | no figure (1.1 % with the reference check failing), listed | listed |
-| Overload recovery, 20 us at gain 8, project row | at most 20 us | 21.0 us, not met | 38.9 us, ss_cold; listed |
-| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 215 uV, not met | 302 uV, ff_cold; listed |
+| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 0.84 % (falling) | 2.0 %, ss_hot falling |
+| The same with a 5 kHz sine on the input, project row | within 10 % | 0.73 % | 1.4 %, ss_hot |
+| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.005 % | 0.026 %, ss_hot |
+| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.04 % | 0.82 %, ss_cold |
+| Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.09 % | 0.11 %, ff_hot |
+| Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.6 us | 22.7 us at ss_cold, not met; ff_cold gives no figure (the run stopped on a collapsed time step); listed |
+| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 20.1 uV, not met | 44.2 uV, ff_cold; listed |
 | THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot |
 
-The rows that are not met, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason: the refresh ripple and what it drags along (settling, overload recovery, start-up at three corners, the ramp's reference), the Verilog-A model, the logic's sign-off bench and flow, and the datasheet. The ripple's cause and the three attempts at it are in doc/design_notes.md.
+The rows that are not met, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, the Verilog-A model, the logic's sign-off bench and flow, the datasheet, and the ladder's mismatch at one crossing (doc/crossings.md). The ripple's cause and the four attempts at it are in doc/design_notes.md.
 
 ### Supply current
 
@@ -69,15 +69,16 @@ The supply current at 3.3 V, 27 C and tt is 62.4 uA (`signoff sim signoff/cuedri
 
 ### Mismatch
 
-From 30 fixed-seed mismatch samples at tt, schematic:
+From 30 fixed-seed mismatch samples at tt, each in the run and view named beside it:
 
 | Figure | Run | Spread |
 |---|---|---|
-| Input offset | row offset_sigma of the CI run, extracted core | sigma 1.92 mV |
+| Input offset | row offset_sigma of the CI run, extracted core | sigma 1.95 mV |
 | Offset by matched group | `make offset-breakdown`, schematic core | input pair 0.80 mV, sinks M7 M8 0.68 mV, R1 R2 0.44 mV, mirror 0.86 mV, the rest under 0.02 mV each; all devices together 1.95 mV |
+| Supply current with the refresh running at 50 MHz | `signoff sim signoff/cuedrive.toml idd --corner tt --samples 30`, extracted core | 54.0 to 71.3 uA, sigma 4.72 uA (7.5 % of 62.9 uA) |
 | Gain error at DC, gain 8 (the ladder's units) | `signoff sim signoff/cuedrive.toml dc_gain --corner tt --samples 30` before the core was drawn | sigma 0.025 %, worst 0.092 % |
 
-The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every device drawn at once. Each group draws its own 30 samples, so each sigma carries about 13 % of sampling error, which does not cover the whole gap. The spread of the quiescent current with the refresh running was not run this time.
+The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every device drawn at once. Each group draws its own 30 samples, so each sigma carries about 13 % of sampling error, which does not cover the whole gap.
 
 ### Layout
 

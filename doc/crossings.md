@@ -1,6 +1,6 @@
 # Crossings
 
-The five sign-off corners pair slow transistors with a low supply and slow passives, and fast ones with a high supply and fast passives. We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges also allow, by `make crossings` (configuration mk/crossings.toml, which adds these corners to signoff/cuedrive.toml).
+The five sign-off corners pair slow transistors with a low supply and slow passives, and fast ones with a high supply and fast passives. Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges also allow, by `make crossings` (configuration mk/crossings.toml, which adds these corners to signoff/cuedrive.toml).
 
 The runs below were made with the first refresh scheme, before the paired refresh edges and the two-clock precharge. They have not been run again since.
 
@@ -25,6 +25,6 @@ The benches are the loop (core, bias, ladder and gates), the DC gain (ladder and
 | x_fs | 59.3 deg | 15.8 dB | 6.13 MHz | 58.7 deg | 12.7 dB | 0.0027 % | 0.0012 % | 1.5 % |
 
 - Every level shifter flipped at every crossing, sf and fs included, and every stability row and the supply-step rows held.
-- Fast and hot at 3.0 V missed the DC gain error: 0.170 % at gain 8, 0.27 % at worst over mismatch. The V1 clamp's diodes (W 10 um, L 0.5 um) leaked into V1 at 125 C and halved the first stage's gain. We cut them to W 2 um, L 1 um, and the same corner then gave 0.047 % on the drawn core (`signoff sim mk/crossings.toml dc_gain --corner x_ff_hot_3v0`). The DC gain row of the sign-off run holds the mended clamp at every corner; the crossing itself stays outside CI.
+- Fast and hot at 3.0 V missed the DC gain error: 0.170 % at gain 8, 0.27 % at worst over mismatch. The V1 clamp's diodes (W 10 um, L 0.5 um) leaked into V1 at 125 C and halved the first stage's gain. They were cut to W 2 um, L 1 um, and the same corner then gave 0.047 % on the drawn core (`signoff sim mk/crossings.toml dc_gain --corner x_ff_hot_3v0`). The DC gain row of the sign-off run holds the mended clamp at every corner; the crossing itself stays outside CI.
 - Over 30 mismatch samples the DC gain error at gain 8 reached 0.101 % at x_ss_passives_best, from the ladder's units. The function rows judge the nominal circuit, and this case is listed here: a ladder of larger units would hold it.
 - The UGF stretch row of 4 MHz is missed at the two hot crossings (3.23 and 3.19 MHz), as at the hot sign-off corners.

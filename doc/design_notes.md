@@ -146,8 +146,9 @@ from the same run, averaged over whole refresh periods.
      so the pair's edges drifted apart by 1 to 2 ns. A PMOS length of 0.45 to 0.65 um moved the
      figure only between 48 and 71 uV. Each gate resistor is now two rhigh legs folded beside the
      switches, so the gate nets stay in their switch's channel, and the gate nets keep a free
-     track on each side, away from V1 and g10. That gave 34 uV and then 19.2 uV at tt
-     (RIPPLE_FIGURES).
+     track on each side, away from V1 and g10. That gave 34 uV and then 19.2 uV at tt (copies of
+     the ripple bench, extracted). The sign-off run of this change gives 20.1 uV at tt, 17.1 uV
+     at ss_cold, 17.5 uV at ss_hot, 30.2 uV at ff_hot and 44.2 uV at ff_cold.
   The row stays open until the whole specification is built. Switches of one type cancelling
   each other, a charge balance that tracks process and supply, or a refresh that shares only in a
   gap of the ADC's sampling, are the next cases. Zeroing the extracted couplings of the refresh
@@ -164,7 +165,10 @@ from the same run, averaged over whole refresh periods.
   the minimum switches with rhigh gates need tens of ns. With two precharge clocks the same run
   gave 11.9 us. A refresh at clk/24 gave 19.2 us. The clamped overload itself moves g10 to -0.17 V
   at tt and Cb about 90 mV off, through the plate parasitics of Cs, which the extracted core adds
-  and the kit's cap_cmim model leaves out, so the schematic recovered in 13.9 us.
+  and the kit's cap_cmim model leaves out, so the schematic recovered in 13.9 us. With Cs's top
+  plate moved to the g10 side, the sign-off run of this change gave 8.6 us at tt, 15.7 us at
+  ss_hot and 22.7 us at ss_cold (overload bench, extracted); the row stays open at ss_cold after
+  these four attempts (one precharge clock, two, a refresh at clk/24, the plate swap).
 
 ## Simulator and co-simulation notes
 
@@ -197,6 +201,33 @@ from the same run, averaged over whole refresh periods.
   1 kOhm, a node of a few ps, and the transfer bench at ff_cold stopped on a collapsed time step
   there at the end of a refresh edge. 50 fF on each of the six shifter inputs, the estimated wire
   from the logic, let it finish, as a pulse stand-in also did.
+- **Steps onto an edge.** In the first sign-off run of the final core, nine runs of the transfer,
+  supply-step, low-input-hold, long-overload and overload benches, most at ss_cold and ff_cold,
+  stopped on a time step of 2.5e-20 s with trouble at node phpre. All five benches took steps of up
+  to 20 ns; the idd, ripple and step benches, at 10 ns or less, never stopped. In a copy of the
+  low-input-hold run at ff_cold the step before the stop was a full 20 ns one just ahead of a
+  precharge edge: the next step landed inside the tanh edge, Newton failed, and every step cut from
+  there failed as well, down to the minimum, while the state at the last accepted point was quiet.
+  Raising the iteration limit to 100 changed nothing, and with phpre driven stiffly the same stop
+  named sel2 instead, so the node named is only the first of many that fail. Copies with a maximum
+  step of 10 ns, a looser voltage or current tolerance, 100 Ohm in place of the stand-in's 1 kOhm,
+  or breakpoints ahead of each edge each let that run finish, and the looser tolerances and the
+  smaller resistor were tried on no other run. The two tried more widely still stopped alone: the
+  breakpoints moved the transfer run's stop at ff_cold to the supply ramp, and the second sign-off
+  run, with steps of at most 10 ns, stopped in three runs at ff_cold (low-input-hold,
+  long-overload both ways). With both, the stand-in's pulse sources setting a breakpoint ahead of
+  every phase edge and steps of at most 10 ns, copies of those three runs and two perturbed copies
+  of the low-input-hold run finished. In the sign-off run of this change, with both, only the
+  overload run at ff_cold stopped, at a share edge 0.4 us after the overdrive ended, with trouble
+  at node inp. It is listed with the overload row, which misses at ss_cold as well.
+- **A grid point past the record.** The ramp bench's reference driver seemed to move by 10.16 mV
+  on out and 0.8 % in current between refresh-period averages at every corner, so the ramp row gave
+  no figure. 10.16 mV is 1.3 V in 128: the record ends a quarter clock past the clock grid, and
+  linearize put its last point on the grid beyond the data, where the integrals held their last
+  value, so the last period's averages lacked a quarter clock in 32. The bench now drops that
+  point. A run of the ramp bench alone then gave 0.09 % at tt, 0.11 % at ff_hot and less at the
+  slow corners (`signoff sim signoff/cuedrive.toml ramp`, extracted core); its ff_cold run ran out
+  of the bench's 30 minutes beside a mismatch run, so the bench now has 60.
 - **Release on the ramp's end.** At the 3.0 V corners vdd reaches 3.0 V as the ramp ends, and a
   reset release at that instant set two breakpoints a rounding error apart in the start-up and
   ramp benches. The release now comes 1 ns later.
@@ -216,8 +247,8 @@ reason, and the sign-off run prints it after its verdict.
   wiring, which is most of that parasitic.
 - The phase margin at gain 1, 125 pF, on the extracted core is close to its row at ff_hot, because
   the core's wiring adds capacitance on V1 and g10. Shorter V1 and g10 tracks are the first lever.
-- Some clocked runs stop on a collapsed time step at the end of a refresh edge (simulator notes).
-  The pending list names each one.
-- The spread of the quiescent current with the refresh running over mismatch was not run.
+- Clocked runs with the phase stand-in stopped on a collapsed time step when a step landed inside
+  a refresh edge (simulator notes, steps onto an edge). The pending list names any run that still
+  stops.
 
 The review cases and the run that covers each are in the design review table.
