@@ -82,7 +82,7 @@ The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every dev
 
 ### Layout
 
-`make layout` draws the core with `layout/cuedrive_core.py` (gdstk, with the kit's KLayout PCells for the devices) into `build/gds/cuedrive_core.gds`: 148.5 um by 112.7 um, 16,469 um2 (figure area_um2 of `signoff run signoff/cuedrive_core.toml`). The input pair is interleaved ABBAABBA with dummies at both ends, M7/M8, M3/M4 and R1/R2 stand side by side with dummies, and tap strips and well ties surround every row. The refresh's rhigh gate resistors stand in two columns right of the rows, each folded so that both its heads reach the channel of its switch's gate, and the refresh nets keep to the far side of each channel from V1, g10 and Cs's plates. `signoff run signoff/cuedrive_core.toml` checks it in the kit's KLayout DRC deck and netgen LVS, runs the project's own LU.b and wide-metal measurement (`layout/rules.py`) and the loop with the extracted core, and catches the planted layout fault. `signoff/cuedrive.toml` simulates the extracted core in every bench. `layout/cuedrive_core.png` was made by `make layout-png`.
+`make layout` draws the core with `layout/cuedrive_core.py` (gdstk, with the kit's KLayout PCells for the devices) into `build/gds/cuedrive_core.gds`: 148.5 um by 112.7 um, 16,736 um2 (figure area_um2 of `signoff run signoff/cuedrive_core.toml`). The input pair is interleaved ABBAABBA with dummies at both ends, M7/M8, M3/M4 and R1/R2 stand side by side with dummies, and tap strips and well ties surround every row. The refresh's rhigh gate resistors stand in two columns right of the rows, each folded so that both its heads reach the channel of its switch's gate, and the refresh nets keep to the far side of each channel from V1, g10 and Cs's plates. `signoff run signoff/cuedrive_core.toml` checks it in the kit's KLayout DRC deck and netgen LVS, runs the project's own LU.b and wide-metal measurement (`layout/rules.py`) and the loop with the extracted core, and catches the planted layout fault. `signoff/cuedrive.toml` simulates the extracted core in every bench. `layout/cuedrive_core.png` was made by `make layout-png`.
 
 ![core layout](layout/cuedrive_core.png)
 
@@ -133,10 +133,10 @@ Timed on this 8-core machine:
 | Run | Time |
 |---|---|
 | clocked THD at gain 4, 5 kHz, tt (`make thd-clocked`) | 22.6 min |
-| one ramp run (1 ms, co-simulation) | 10 to 30 min a corner |
-| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 48 min wall (2,889 s) |
+| one ramp run (1 ms, co-simulation) | 10 to 40 min a corner, the longest at ff_cold; the bench has 60 minutes |
+| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 61 min wall (3,640 s) |
 
-The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI now takes most of an hour on 8 cores, and the ramp bench at ff_cold runs close to signoff's 30-minute limit for one run. It was not run on 2 cores.
+The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI takes most of an hour on 8 cores, and the ramp bench at ff_cold runs longer than signoff's default 30 minutes for one run, so the ramp bench sets 60. It was not run on 2 cores.
 
 ## Layout of the project
 

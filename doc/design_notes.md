@@ -227,7 +227,8 @@ from the same run, averaged over whole refresh periods.
   value, so the last period's averages lacked a quarter clock in 32. The bench now drops that
   point. A run of the ramp bench alone then gave 0.09 % at tt, 0.11 % at ff_hot and less at the
   slow corners (`signoff sim signoff/cuedrive.toml ramp`, extracted core); its ff_cold run ran out
-  of the bench's 30 minutes beside a mismatch run, so the bench now has 60.
+  of the bench's 30 minutes beside a mismatch run, so the bench now has 60. The clean-clone CI run
+  gives 0.041 % at ff_cold, after more than 33 minutes.
 - **Release on the ramp's end.** At the 3.0 V corners vdd reaches 3.0 V as the ramp ends, and a
   reset release at that instant set two breakpoints a rounding error apart in the start-up and
   ramp benches. The release now comes 1 ns later.
