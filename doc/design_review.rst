@@ -122,11 +122,10 @@ A row marked as listed stands in signoff/pending with its reason.
      - low
      - A synchronised code counts only once it has been stable for two cycles
        (rtl/cuedrive_ctrl.sv).
-     - The Icarus self-check in tests/rtl/ changes two pins one clock apart, through 0011 and
-       through 0000, and once with 2 ns of skew. The project's row rtl_bench.
-     - Open. tests/test_rtl.py runs the self-check in CI and it passes, and the planted fault
-       no_stability_check is caught by it. The sign-off row rtl_bench is not built yet (listed in
-       signoff/pending).
+     - The rtl bench (benches/rtl/) changes two pins one clock apart, through 0011 and
+       through 0000, and once with 2 ns of skew, at 50, 33.3 and 25 MHz. Row rtl_bench.
+     - Closed. Row rtl_bench gives 0 failures in the sign-off run, and the planted fault
+       no_stability_check fails it.
    * - DR11
      - The CI estimate came close to its time limit on two cores, with the THD stretch run and
        the co-simulations the longest.

@@ -1,6 +1,5 @@
-# Control logic: co-simulation build and Icarus self-check
+# Control logic: co-simulation build, testbench and reset test
 IVERILOG ?= iverilog
-VVP ?= vvp
 
 RTL_SOURCES = rtl/cuedrive_ctrl.sv rtl/cuedrive_ctrl_cosim.sv
 
@@ -12,9 +11,5 @@ build/rtl/cuedrive_ctrl.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s cuedrive_ctrl_cosim -o $@ $(RTL_SOURCES)
 
-build/rtl/cuedrive_ctrl_check.vvp: rtl/cuedrive_ctrl.sv tests/rtl/cuedrive_ctrl_check.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s cuedrive_ctrl_check -o $@ $^
-
-rtl-check: build/rtl/cuedrive_ctrl_check.vvp
-	$(VVP) -n $<
+rtl-check:
+	$(PYTHON) benches/rtl/run_rtl.py --out build/rtl/bench --check

@@ -1,13 +1,20 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "cuedrive_ctrl.sv", ROOT / "rtl" / "cuedrive_ctrl_cosim.sv"]
-CHECK = ROOT / "tests" / "rtl" / "cuedrive_ctrl_check.sv"
+BENCH_DIR = ROOT / "benches" / "rtl"
+BENCH = [BENCH_DIR / "cuedrive_pins.sv", BENCH_DIR / "cuedrive_ctrl_bench.sv"]
+RESET = BENCH_DIR / "cuedrive_ctrl_reset.sv"
+RUNNER = BENCH_DIR / "run_rtl.py"
+
+sys.path.insert(0, str(BENCH_DIR))
+import run_rtl  # noqa: E402
 
 
 def tool(name):
@@ -30,13 +37,31 @@ def compile_rtl(tmp_path, top, sources, options=()):
 
 
 def run_check(program):
-    return subprocess.run(
-        [tool("vvp"), "-n", str(program)], capture_output=True, text=True, timeout=120
-    )
+    return subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True)
 
 
+def failures(result):
+    figures = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
+    assert len(figures) == 1, result.stdout + result.stderr
+    assert result.returncode == 0, result.stdout + result.stderr
+    return int(figures[0])
+
+
+def broken_rtl(tmp_path, line, broken_line):
+    text = SOURCES[0].read_text()
+    assert text.count(line) == 1, line
+    broken = tmp_path / "cuedrive_ctrl.sv"
+    broken.write_text(text.replace(line, broken_line))
+    return broken
+
+
+def run_bench(tmp_path, rtl, options=()):
+    return run_check(compile_rtl(tmp_path, "cuedrive_ctrl_bench", [rtl, *BENCH], options))
+
+
+# SOURCES
 def test_first_line_is_one_sentence():
-    for source in SOURCES:
+    for source in [*SOURCES, *BENCH, RESET]:
         first = source.read_text().splitlines()[0]
         assert re.fullmatch(r"// [A-Z][^.]*\.", first), f"{source.name}: {first}"
 
@@ -45,90 +70,25 @@ def test_cosim_wrapper_compiles(tmp_path):
     compile_rtl(tmp_path, "cuedrive_ctrl_cosim", SOURCES)
 
 
-def test_self_check_passes(tmp_path):
-    result = run_check(compile_rtl(tmp_path, "cuedrive_ctrl_check", [SOURCES[0], CHECK]))
-    figures = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
-    assert figures == ["0"], result.stdout + result.stderr
-    assert result.returncode == 0, result.stdout + result.stderr
+# TESTBENCH ON THE CLEAN LOGIC
+@pytest.mark.parametrize("period_ps", [20000, 30000, 40000])
+def test_bench_passes(tmp_path, period_ps):
+    result = run_bench(tmp_path, SOURCES[0], ["-P", f"cuedrive_ctrl_bench.PERIOD_PS={period_ps}"])
+    assert failures(result) == 0, result.stdout
+    assert f"clock {1e6 / period_ps:.3f} MHz" in result.stdout
 
 
-def test_self_check_catches_a_missing_overlap(tmp_path):
-    text = SOURCES[0].read_text()
-    assert "sel_o    <= gain_now | gain_sync;" in text
-    broken = tmp_path / "cuedrive_ctrl.sv"
-    broken.write_text(text.replace("sel_o    <= gain_now | gain_sync;", "sel_o <= gain_sync;"))
-    result = run_check(compile_rtl(tmp_path, "cuedrive_ctrl_check", [broken, CHECK]))
-    assert result.returncode != 0
-    assert "without overlap" in result.stdout
-
-
-SHARE_LINE = "phi_share_o <= phase_next == PHASE_SHARE || phase_next == PHASE_SHARE_LAST;"
-PRE_LINE = "phi_pre_o   <= phase_next == PHASE_PRE || phase_next == PHASE_PRE_LAST;"
-
-# share of one clock, of three and of none, precharge of one clock, precharge running into the share
-BROKEN_SCHEDULES = [
-    (
-        SHARE_LINE,
-        "phi_share_o <= phase_next == PHASE_SHARE;",
-        "share phase shorter than two clocks",
-    ),
-    (
-        SHARE_LINE,
-        "phi_share_o <= phase_next >= PHASE_SHARE && phase_next <= PHASE_SHARE_LAST + 1'b1;",
-        "share phase longer than two clocks",
-    ),
-    (
-        SHARE_LINE,
-        "phi_share_o <= 1'b0;",
-        "0 share phases in a period, not one",
-    ),
-    (
-        PRE_LINE,
-        "phi_pre_o   <= phase_next == PHASE_PRE;",
-        "precharge shorter than two clocks",
-    ),
-    (
-        PRE_LINE,
-        "phi_pre_o   <= phase_next <= PHASE_SHARE;",
-        "precharge overlaps the share phase",
-    ),
-]
-
-
-@pytest.mark.parametrize("line, broken_line, message", BROKEN_SCHEDULES)
-def test_self_check_catches_a_broken_schedule(tmp_path, line, broken_line, message):
-    text = SOURCES[0].read_text()
-    assert text.count(line) == 1
-    broken = tmp_path / "cuedrive_ctrl.sv"
-    broken.write_text(text.replace(line, broken_line))
-    result = run_check(compile_rtl(tmp_path, "cuedrive_ctrl_check", [broken, CHECK]))
-    assert result.returncode != 0
-    assert message in result.stdout
-    assert re.search(r"^failures = [1-9]\d*$", result.stdout, re.MULTILINE), result.stdout
-
-
-def test_self_check_passes_at_the_shortest_period(tmp_path):
-    options = ["-P", "cuedrive_ctrl_check.SHORT_DIV=6"]
-    result = run_check(compile_rtl(tmp_path, "cuedrive_ctrl_check", [SOURCES[0], CHECK], options))
-    assert re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE) == ["0"], result.stdout
+def test_bench_passes_at_the_shortest_period(tmp_path):
+    result = run_bench(tmp_path, SOURCES[0], ["-P", "cuedrive_ctrl_bench.SHORT_DIV=6"])
+    assert failures(result) == 0, result.stdout
     assert "(REFRESH_DIV 6)" in result.stdout
-    assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_short_refresh_period_is_rejected(tmp_path):
     result = subprocess.run(
-        [
-            tool("iverilog"),
-            "-g2012",
-            "-s",
-            "cuedrive_ctrl_check",
-            "-P",
-            "cuedrive_ctrl_check.SHORT_DIV=5",
-            "-o",
-            str(tmp_path / "short.vvp"),
-            str(SOURCES[0]),
-            str(CHECK),
-        ],
+        [tool("iverilog"), "-g2012", "-s", "cuedrive_ctrl_bench",
+         "-P", "cuedrive_ctrl_bench.SHORT_DIV=5", "-o", str(tmp_path / "short.vvp"),
+         str(SOURCES[0]), *map(str, BENCH)],
         capture_output=True,
         text=True,
     )
@@ -136,6 +96,130 @@ def test_short_refresh_period_is_rejected(tmp_path):
     assert "REFRESH_DIV must be at least 6" in result.stdout + result.stderr
 
 
+# TESTBENCH ON BROKEN LOGIC
+SHARE_LINE = "phi_share_o <= phase_next == PHASE_SHARE || phase_next == PHASE_SHARE_LAST;"
+PRE_LINE = "phi_pre_o   <= phase_next == PHASE_PRE || phase_next == PHASE_PRE_LAST;"
+SHARE_START = "PHASE_SHARE = PHASE_BITS'(3);"
+OVERLAP_LINE = "sel_o    <= gain_now | gain_sync;"
+STABLE_LINE = "assign stable  = gain_sync == gain_last;"
+HOLD_END = "if (hold_count == HOLD_LAST) begin"
+ERR_LINE = "err_o <= !one_hot;"
+
+# Each case breaks one rule and names a message of the logic's checks or of the pin model.
+BROKEN = [
+    (OVERLAP_LINE, "sel_o <= gain_sync;", "without overlap"),
+    (OVERLAP_LINE, "sel_o <= gain_sync;", "pins: inn open"),
+    (STABLE_LINE, "assign stable  = 1'b1;", "err_o on a skewed change"),
+    (ERR_LINE, "err_o <= 1'b0;", "err_o low on an illegal code"),
+    (SHARE_LINE, "phi_share_o <= phase_next == PHASE_SHARE;", "share phase shorter than two clocks"),
+    (
+        SHARE_LINE,
+        "phi_share_o <= phase_next >= PHASE_SHARE && phase_next <= PHASE_SHARE_LAST + 1'b1;",
+        "share phase longer than two clocks",
+    ),
+    (SHARE_LINE, "phi_share_o <= 1'b0;", "0 share phases in a period, not one"),
+    (PRE_LINE, "phi_pre_o   <= phase_next == PHASE_PRE;", "precharge shorter than two clocks"),
+    (PRE_LINE, "phi_pre_o   <= phase_next <= PHASE_SHARE;", "precharge overlaps the share phase"),
+    (SHARE_START, "PHASE_SHARE = PHASE_BITS'(2);", "pins: precharge and share pairs on together"),
+    (HOLD_END, "if (hold_count == COUNT_BITS'(127)) begin", "ready with Cb"),
+    (HOLD_END, "if (hold_count == COUNT_BITS'(127)) begin", "hold shorter than 10 us"),
+]
+
+
+@pytest.mark.parametrize("line, broken_line, message", BROKEN)
+def test_bench_catches_broken_logic(tmp_path, line, broken_line, message):
+    result = run_bench(tmp_path, broken_rtl(tmp_path, line, broken_line))
+    assert failures(result) > 0, result.stdout
+    assert message in result.stdout, result.stdout
+
+
+def test_bench_catches_a_slow_refresh_at_the_lowest_clock(tmp_path):
+    rtl = broken_rtl(tmp_path, "REFRESH_DIV = 32", "REFRESH_DIV = 512")
+    result = run_bench(tmp_path, rtl, ["-P", "cuedrive_ctrl_bench.PERIOD_PS=40000"])
+    assert failures(result) > 0, result.stdout
+    assert "35 us after a disturbance" in result.stdout
+
+
+def test_pin_model_catches_skew_longer_than_the_overlap(tmp_path):
+    result = run_bench(tmp_path, SOURCES[0], ["-P", "cuedrive_ctrl_bench.SHIFT_SLOW_NS=25.0"])
+    assert failures(result) > 0, result.stdout
+    assert "pins: inn open" in result.stdout
+
+
+def test_bench_stops_on_its_clock_limit(tmp_path):
+    result = run_bench(tmp_path, SOURCES[0], ["-P", "cuedrive_ctrl_bench.MAX_CYCLES=1000"])
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+# RESET TEST
+def unknown_outputs(result):
+    figures = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
+    assert len(figures) == 1 and result.returncode == 0, result.stdout + result.stderr
+    return int(figures[0])
+
+
+def test_reset_test_passes(tmp_path):
+    result = run_check(compile_rtl(tmp_path, "cuedrive_ctrl_reset", [SOURCES[0], RESET]))
+    assert unknown_outputs(result) == 0, result.stdout
+
+
+def test_reset_test_counts_each_unreset_output(tmp_path):
+    text = SOURCES[0].read_text()
+    for line in ("ready_o    <= 1'b0;", "err_o    <= 1'b0;"):
+        assert text.count(line) == 1
+        text = text.replace(line, "")
+    broken = tmp_path / "cuedrive_ctrl.sv"
+    broken.write_text(text)
+    result = run_check(compile_rtl(tmp_path, "cuedrive_ctrl_reset", [broken, RESET]))
+    assert unknown_outputs(result) == 2, result.stdout
+    assert "ready_o = x" in result.stdout and "err_o = x" in result.stdout
+
+
+# RUNNER
+def test_runner_prints_both_figures(tmp_path):
+    result = subprocess.run([sys.executable, str(RUNNER), "--out", str(tmp_path), "--check"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE) == [
+        ("failures", "0"), ("unknown_outputs", "0")]
+
+
+def test_runner_reports_a_fault_and_fails_on_check(tmp_path):
+    rtl = broken_rtl(tmp_path, STABLE_LINE, "assign stable  = 1'b1;")
+    result = subprocess.run(
+        [sys.executable, str(RUNNER), "--out", str(tmp_path / "run"), "--rtl", str(rtl),
+         "--check"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    count = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
+    assert count and int(count[0]) >= 3, result.stdout
+
+
+@pytest.mark.parametrize("content", [None, "module cuedrive_ctrl (\n"])
+def test_runner_fails_without_a_working_source(tmp_path, content):
+    rtl = tmp_path / "cuedrive_ctrl.sv"
+    if content is not None:
+        rtl.write_text(content)
+    result = subprocess.run(
+        [sys.executable, str(RUNNER), "--out", str(tmp_path / "run"), "--rtl", str(rtl)],
+        capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "failures =" not in result.stdout
+    assert ("missing" if content is None else "iverilog failed") in result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "failures = \n", "failures = 1\nfailures = 0\n",
+                                  "failures = -1\n"])
+def test_runner_rejects_a_garbled_log(text):
+    with pytest.raises(run_rtl.BenchError):
+        run_rtl.figure(text, "failures", "case")
+
+
+def test_runner_reads_one_figure():
+    assert run_rtl.figure("FAIL at 1 ns: x\nfailures = 12\n", "failures", "case") == 12
+
+
+# CO-SIMULATION WRAPPER
 COSIM_ORDER = """
 module cosim_order;
   logic [5:0] pins_i = 6'b000001;
