@@ -6,7 +6,7 @@ TYPICAL_BENCHES := loop thd noise step offset idd transfer overload sequence sta
 
 .PHONY: all deps test signoff check typical clean
 
-all: tables rtl layout
+all: tables rtl layout build/model/cuedrive.osdi
 
 deps: build/deps.stamp
 
