@@ -54,5 +54,6 @@ let vn_uv = onoise_total*1e6
 let dr_db = 20*log10(0.5/sqrt(2)/onoise_total)
 echo "vn_out_uv = $&vn_uv"
 echo "dr_db = $&dr_db"
+wrdata noise.dat noise1.onoise_spectrum
 .endc
 .end

@@ -24,6 +24,8 @@ The control logic runs the refresh every 6 clocks while hold lasts after reset a
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, is generated from the sign-off run by `make datasheet`, with its plots from `make plots`.
+
 Every figure below comes from the clean-clone CI run of this change (`bash .ci/run`, which runs `signoff run signoff/cuedrive.toml` and `signoff run signoff/cuedrive_core.toml`) at the five corners of the locked corner set (tt 3.3 V 27 C; ss 3.0 V at -40 and 125 C; ff 3.6 V at -40 and 125 C, with resistors and capacitors at their matching corners). Every bench simulates the extracted core, with bias, ladder, gates, shifters and load from their schematics.
 
 | Row | Limit | tt | Worst corner |
@@ -110,7 +112,7 @@ The loop bench measures the loop gain by Tian's double injection, and the loopfi
 
 ## Set-up
 
-The project needs the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on these machines. signoff judges every row. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt` (matplotlib draws the datasheet's plots), and `signoff`, the sign-off command installed on these machines. signoff judges every row. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Each of the two commands below first installs the Python packages of `requirements.txt` with pip and builds what it needs from source. Run the driver's main benches at the typical corner:
 
