@@ -55,9 +55,10 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .control
 set num_threads=1
 save i(vdd) v(out)
-* Steps of at most 10 ns: with 20 ns, a step that landed on a refresh edge ended on a collapsed
-* time step at node phpre in the sign-off run (design notes, simulator notes).
-tran 10n 170u 0 10n
+* Steps of at most 5 ns. With 20 ns, a step that landed on a refresh edge ended on a collapsed
+* time step at node phpre, and with 10 ns the ff_cold run still stopped at a share edge 0.4 us
+* after the overdrive (design notes, simulator notes).
+tran 5n 170u 0 5n
 
 * QUIET STRETCHES
 let since = time - ref_start

@@ -219,7 +219,9 @@ from the same run, averaged over whole refresh periods.
   every phase edge and steps of at most 10 ns, copies of those three runs and two perturbed copies
   of the low-input-hold run finished. In the sign-off run of this change, with both, only the
   overload run at ff_cold stopped, at a share edge 0.4 us after the overdrive ended, with trouble
-  at node inp. It is listed with the overload row, which misses at ss_cold as well.
+  at node inp. With steps of at most 5 ns the overload bench finishes there: 6.2 us at ff_cold,
+  and 8.6 us at tt and 22.7 us at ss_cold as before (`signoff sim signoff/cuedrive.toml overload`
+  in a copy, extracted core, about 11 minutes a corner).
 - **A grid point past the record.** The ramp bench's reference driver seemed to move by 10.16 mV
   on out and 0.8 % in current between refresh-period averages at every corner, so the ramp row gave
   no figure. 10.16 mV is 1.3 V in 128: the record ends a quarter clock past the clock grid, and
