@@ -165,6 +165,8 @@ def unit_of(name):
     if "_per_" in name:
         top, bottom = name.rsplit("_per_", 1)
         return f"{unit_of(top)}/{UNITS.get(bottom.lower(), bottom)}" if unit_of(top) else ""
+    if name.endswith("_v_us"):
+        return "V/us"
     suffix = name.rsplit("_", 1)[-1].lower()
     return UNITS.get(suffix, "") if "_" in name else ""
 

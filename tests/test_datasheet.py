@@ -156,3 +156,10 @@ def test_plot_data_must_be_there(tmp_path):
     (folder / "noise.dat").write_text("".join(f"{10 * k} 1e-8\n" for k in range(1, 20)) + "200 x\n")
     with pytest.raises(plots.PlotError, match="not a numeric table"):
         plots.noise_data(tmp_path / "noise_tt")
+
+
+def test_units_from_figure_names():
+    assert datasheet.unit_of("slew_rise_v_us") == "V/us"
+    assert datasheet.unit_of("settle_rise_us") == "us"
+    assert datasheet.unit_of("drift_uv_per_us") == "uV/us"
+    assert datasheet.unit_of("bench_s") == ""

@@ -26,7 +26,7 @@ The control logic runs the refresh every 6 clocks while hold lasts after reset a
 
 The datasheet, `doc/datasheet.md`, is generated from the sign-off run by `make datasheet`, with its plots from `make plots`.
 
-Every figure below comes from the clean-clone CI run of this change (`bash .ci/run`, which runs `signoff run signoff/cuedrive.toml` and `signoff run signoff/cuedrive_core.toml`) at the five corners of the locked corner set (tt 3.3 V 27 C; ss 3.0 V at -40 and 125 C; ff 3.6 V at -40 and 125 C, with resistors and capacitors at their matching corners). Every bench simulates the extracted core, with bias, ladder, gates, shifters and load from their schematics.
+Every figure below comes from the sign-off run of this change (`signoff run signoff/cuedrive.toml` and `signoff run signoff/cuedrive_core.toml`, which `bash .ci/run` repeats on a clean clone) at the five corners of the locked corner set (tt 3.3 V 27 C; ss 3.0 V at -40 and 125 C; ff 3.6 V at -40 and 125 C, with resistors and capacitors at their matching corners). Every bench simulates the extracted core, with bias, ladder, gates, shifters and load from their schematics. The model rows compare the Verilog-A model, fitted at each corner, with those transistors, and the logic's rows come from Icarus and from the OpenROAD flow at the kit's slow and fast Liberty corners.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -50,11 +50,18 @@ Every figure below comes from the clean-clone CI run of this change (`bash .ci/r
 | Supply current after power-up with inp at 0 V, project row | within 10 % | 0.005 % | 0.026 %, ss_hot |
 | Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.04 % | 0.82 %, ss_cold |
 | Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.09 % | 0.11 %, ff_hot |
-| Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.6 us | 22.7 us at ss_cold, not met; ff_cold gives no figure (the run stopped on a collapsed time step); listed |
+| Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.6 us | 22.7 us at ss_cold, not met; listed |
 | Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 20.1 uV, not met | 44.2 uV, ff_cold; listed |
 | THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot |
+| Model THD against the transistors' THD, 5 kHz, 2 Vpp, gain 4, 100 pF (model bench) | within 3 dB | 0.002 dB | 0.58 dB, ss_cold |
+| Fitted gain-bandwidth of the model, gain 1, 100 pF (model bench), project row | at least 2.5 MHz | 4.25 MHz | 2.67 MHz, ss_hot |
+| Failures of the logic's testbench at 50, 33.3 and 25 MHz (rtl bench, Icarus) | none | 0 | (no corner) |
+| Outputs unknown after reset (rtl bench, Icarus) | none | 0 | (no corner) |
+| Setup slack, slow and fast Liberty corners, 5 % derate (flow bench, routed block) | at least 0 ns | | 14.59 ns slow, 15.30 ns fast |
+| Hold slack, slow and fast Liberty corners, 5 % derate (flow bench, routed block) | at least 0 ns | | 0.52 ns slow, 0.10 ns fast |
+| Violations after detailed routing (flow bench) | none | | 0 |
 
-The rows that are not met, and every part of the driver that is not built yet, are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, the Verilog-A model, the logic's sign-off bench and flow, the datasheet, and the ladder's mismatch at one crossing (doc/crossings.md). The ripple's cause and the four attempts at it are in doc/design_notes.md.
+The rows that are not met are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, and the ladder's mismatch at one crossing (doc/crossings.md). The causes and the four attempts at each are in doc/design_notes.md. The logic's block is 4,378 um2 of standard cells in a core of 7,679 um2 (flow bench); its rules and results are in doc/logic.md, and the model's in doc/model.md.
 
 ### Supply current
 
@@ -109,10 +116,14 @@ The loop bench measures the loop gain by Tian's double injection, and the loopfi
 | THD with the refresh running at 50 MHz, gain 4, 5 kHz, 2 Vpp, tt, schematic core | `make thd-clocked` | -114.05 dBc (HD2 -114.8, HD3 -122.5 dBc), 22.6 minutes of wall time |
 | Crossings of the ranges | `make crossings` | doc/crossings.md |
 | Offset by matched group | `make offset-breakdown`, schematic core | above |
+| Model cards at tt, ss_hot and ff_hot, THD against amplitude at every gain and long spectra, model | `make model-sweeps` | doc/model.md; at tt, gain 4: -140.3, -120.1 and -113.6 dBc at 0.1, 1 and 2 Vpp |
+| The logic's flow by hand | `make flow` | doc/logic.md, the same figures as the flow bench |
+| Datasheet plots, extracted core | `make plots` | doc/plots/ |
+| Datasheet from the sign-off run in build/signoff/cuedrive | `make datasheet` | doc/datasheet.md |
 
 ## Set-up
 
-The project needs the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt` (matplotlib draws the datasheet's plots), and `signoff`, the sign-off command installed on these machines. signoff judges every row. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, OpenVAF, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with the packages in `requirements.txt` (matplotlib draws the datasheet's plots), and `signoff`, the sign-off command installed on these machines. signoff judges every row. Only a last line that reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Each of the two commands below first installs the Python packages of `requirements.txt` with pip and builds what it needs from source. Run the driver's main benches at the typical corner:
 
@@ -136,9 +147,10 @@ Timed on this 8-core machine:
 |---|---|
 | clocked THD at gain 4, 5 kHz, tt (`make thd-clocked`) | 22.6 min |
 | one ramp run (1 ms, co-simulation) | 10 to 40 min a corner, the longest at ff_cold; the bench has 60 minutes |
-| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 61 min wall (3,640 s) |
+| Whole `signoff run signoff/cuedrive.toml` in the work tree, with the model, logic and fault runs | 70 min wall |
+| Whole `.ci/run` on a clean clone before the model and logic benches | 61 min wall (3,640 s) |
 
-The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI takes most of an hour on 8 cores, and the ramp bench at ff_cold runs longer than signoff's default 30 minutes for one run, so the ramp bench sets 60. It was not run on 2 cores.
+The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI takes over an hour on 8 cores, and the ramp bench at ff_cold runs longer than signoff's default 30 minutes for one run, so the ramp bench sets 60. It was not run on 2 cores.
 
 ## Layout of the project
 
@@ -146,11 +158,13 @@ The refresh makes every clocked transient costly (each phase edge takes a few hu
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top `cuedrive.spice` |
 | rtl/ | `cuedrive_ctrl.sv` and its co-simulation wrapper |
-| benches/ | plain ngspice decks, one a bench, with the refresh-phase stand-in and the reference driver they include |
-| meas/ | THD and settling measurements and the post scripts that the benches call |
+| veriloga/ | the driver's Verilog-A model (doc/model.md) |
+| benches/ | plain ngspice decks, one a bench, with the refresh-phase stand-in and the reference driver they include; the model bench and model sweeps; benches/rtl/ the logic's testbench, pin model and reset test |
+| flow/ | the logic's OpenROAD flow script, its configuration and constraints (doc/logic.md) |
+| meas/ | THD, settling and pole-fit measurements, the model's fits and the post scripts that the benches call |
 | design/ | gm/ID sweep, table builder, sizing script and the offset breakdown |
 | layout/ | the core's gdstk script, its PCell reader, the project's rule measurement and the layout picture |
 | mk/ | make fragments, and the configurations of the runs outside the sign-off run (clocked THD, crossings) |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | tests/ | pytest suites; tests/cases/ holds inputs the project wrote itself |
-| doc/ | design review table, design notes and the crossings |
+| doc/ | datasheet with its generator and plots, design review table, design notes, the model and logic notes, and the crossings |

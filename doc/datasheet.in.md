@@ -88,7 +88,7 @@ The logic's outputs connect straight to the macro's pins of the same function.
 | Output range, gain 1 (1 Vpp) | 0.8 | | 1.8 | V |
 | Output range, gains 2, 4 and 8 (2 Vpp) | 0.3 | | 2.3 | V |
 
-The load in every bench is a 2 pF pad, the trace as two equal capacitors of the load less 17 pF
+The load in every bench is a 2 pF pad, the trace as two equal halves of the load less 17 pF
 either side of 20 Ohm, and a 15 pF sampling capacitor behind a 300 Ohm track switch. Every bench
 drives inp through 1 kOhm and vmid from a 1.3 V source through 10 Ohm.
 

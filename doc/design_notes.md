@@ -149,7 +149,7 @@ from the same run, averaged over whole refresh periods.
      track on each side, away from V1 and g10. That gave 34 uV and then 19.2 uV at tt (copies of
      the ripple bench, extracted). The sign-off run of this change gives 20.1 uV at tt, 17.1 uV
      at ss_cold, 17.5 uV at ss_hot, 30.2 uV at ff_hot and 44.2 uV at ff_cold.
-  The row stays open until the whole specification is built. Switches of one type cancelling
+  The row stays open. Switches of one type cancelling
   each other, a charge balance that tracks process and supply, or a refresh that shares only in a
   gap of the ADC's sampling, are the next cases. Zeroing the extracted couplings of the refresh
   nets to rt in a copy of the netlist brought the tt figure to 11.9 uV, so rt's neighbours in the
@@ -169,6 +169,20 @@ from the same run, averaged over whole refresh periods.
   plate moved to the g10 side, the sign-off run of this change gave 8.6 us at tt, 15.7 us at
   ss_hot and 22.7 us at ss_cold (overload bench, extracted); the row stays open at ss_cold after
   these four attempts (one precharge clock, two, a refresh at clk/24, the plate swap).
+
+- **Model's static terms from DC.** The model bench first took its quadratic and cubic terms from
+  DC sweeps. At DC the fixture inductors tie M10's gate to vbo, so the output stage works as a
+  class-A stage, and the model got a quadratic term that gave -111.6 dBc of HD2 at tt against the
+  transistors' -114.3 dBc. The static terms now come from slow transient ramps with the refresh's
+  sharing state, one pair for each gain, because one pair from gain 4 put the model's THD at gain 1
+  16 dB above the transistors' at tt (doc/model.md).
+- **Model fit amplitudes.** THD fitted at 1.4 and 2.4 Vpp left the model 2.3 dB off at 2 Vpp at tt,
+  because at 2.4 Vpp the output comes within 0.1 V of vss and HD3 rises. 1.0 and 1.6 Vpp left
+  1.8 dB at ss_cold, where HD2 grows only as A^0.35 there. The bench fits at 1.4 and 1.8 Vpp.
+- **A fault the slew row would not see.** A vbp diode drawn ten times too wide cuts every bias
+  current, but the first-stage slew still came to 0.78 V/us, above the 0.64 V/us that the 2 us
+  settling implies. The model's fitted gain-bandwidth falls to 0.79 to 1.89 MHz, so the project row
+  on the model bench holds the gain-bandwidth at 2.5 MHz instead.
 
 ## Simulator and co-simulation notes
 
@@ -251,7 +265,8 @@ reason, and the sign-off run prints it after its verdict.
 - The phase margin at gain 1, 125 pF, on the extracted core is close to its row at ff_hot, because
   the core's wiring adds capacitance on V1 and g10. Shorter V1 and g10 tracks are the first lever.
 - Clocked runs with the phase stand-in stopped on a collapsed time step when a step landed inside
-  a refresh edge (simulator notes, steps onto an edge). The pending list names any run that still
-  stops.
+  a refresh edge (simulator notes, steps onto an edge). With breakpoints ahead of every edge and
+  a step limit in each clocked bench, every run of the sign-off run finishes; a new clocked bench
+  needs the same.
 
 The review cases and the run that covers each are in the design review table.
