@@ -82,9 +82,9 @@ A row marked as listed stands in signoff/pending with its reason.
      - Overload bench at every corner, project row overload_recovery (at most 20 us).
      - Open at ss_cold (listed in signoff/pending). The clamp still keeps the pseudo-resistors
        off. With two precharge clocks and Cs's top plate on the g10 side the sign-off run gives
-       8.6 us at tt, 15.7 us at ss_hot and 3.0 us at ff_hot, but 22.7 us at ss_cold, where the
-       overload moves Cb furthest through the parasitic charge of the floating Cs plates; the
-       run at ff_cold stopped on a collapsed time step and gives no figure (design notes). A Cs
+       8.6 us at tt, 15.7 us at ss_hot, 6.2 us at ff_cold and 2.9 us at ff_hot, but 22.7 us at
+       ss_cold, where the overload moves Cb furthest through the parasitic charge of the floating
+       Cs plates. The ff_cold run finishes with steps of at most 5 ns (design notes). A Cs
        of twice the size had made it slower, not faster (24.9 us at tt, 39.9 us at ss_hot,
        overload bench, schematic core, before the plate swap).
    * - DR7
@@ -132,8 +132,9 @@ A row marked as listed stands in signoff/pending with its reason.
      - medium
      - Each long bench is timed once before the CI budget is set.
      - Wall time of the whole sign-off run.
-     - Recorded in the README with the wall time of the clean-clone CI run. The refresh made every
-       clocked transient costlier, and the start-up record was shortened for it.
+     - Recorded in the README with the wall time of the sign-off and clean-clone CI runs. The
+       refresh made every clocked transient costlier, and the start-up record was shortened for
+       it. With the model, logic and fault runs the sign-off run takes 70 minutes on 8 cores.
    * - C1
      - vdd moves within 3.0 to 3.6 V after hold has ended. V1 follows the supply but Cb keeps
        the old level, so M9 and M10 are over- or under-driven for seconds.
@@ -218,7 +219,7 @@ change on the extracted core at all five corners unless a row names another run.
      - No re-hold. The clamp keeps the pseudo-resistors off, and the refresh corrects what an
        overload leaves.
      - Rows overload_recovery (20 us) and long_overload_idd (100 us each way).
-     - Split. The long overload holds its row at every corner, 0.82 % at worst (ss_cold). The 20 us overload misses overload_recovery at ss_cold only, 22.7 us, and its run at ff_cold gives no figure (see DR6; listed in signoff/pending).
+     - Split. The long overload holds its row at every corner, 0.82 % at worst (ss_cold). The 20 us overload misses overload_recovery at ss_cold only, 22.7 us (see DR6; listed in signoff/pending).
    * - DR16
      - Recovery counted in clock cycles takes longer at a slow clock than the 35 us budget.
      - medium

@@ -28,40 +28,40 @@ The datasheet, `doc/datasheet.md`, is generated from the sign-off run by `make d
 
 Every figure below comes from the sign-off run of this change (`signoff run signoff/cuedrive.toml` and `signoff run signoff/cuedrive_core.toml`, which `bash .ci/run` repeats on a clean clone) at the five corners of the locked corner set (tt 3.3 V 27 C; ss 3.0 V at -40 and 125 C; ff 3.6 V at -40 and 125 C, with resistors and capacitors at their matching corners). Every bench simulates the extracted core, with bias, ladder, gates, shifters and load from their schematics. The model rows compare the Verilog-A model, fitted at each corner, with those transistors, and the logic's rows come from Icarus and from the OpenROAD flow at the kit's slow and fast Liberty corners.
 
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 58.4 deg (125 pF) | 50.5 deg, ff_hot 125 pF |
-| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.8 dB (75 pF) | 16.2 dB, ff_cold 75 pF |
-| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.03 MHz | 2.58 MHz, ss_hot |
-| Phase margin, gains 2, 4, 8 | at least 50 deg | 61.6 deg (gain 2, 125 pF) | 53.5 deg, ff_cold gain 2 |
-| Gain margin, gains 2, 4, 8 | at least 10 dB | 13.9 dB (gain 2, 125 pF) | 12.0 dB, ff_cold gain 2 |
-| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh stopped | at most -70 dBc | -113.6 dBc | -92.2 dBc, ff_hot |
-| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch) | at most -80 dBc | -132.9 dBc | -110.6 dBc, ff_hot |
-| Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.0 dB | 81.3 dB, ss_hot |
-| Settling to 0.1 %, 0.8 to 1.8 V step, refresh running | at most 2 us | 0.50 us | 0.67 us, ss_hot |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.95 mV | (tt only) |
-| Supply current, 3.3 V, 27 C | at most 120 uA | 62.9 uA | (tt only) |
-| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0057 % | 0.090 %, ss_hot |
-| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.013 % | (tt only) |
-| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.6 us, ss_hot |
-| Gain error at DC, every gain, project row | at most 0.1 % | 0.0030 % | 0.064 %, ff_hot |
-| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 0.84 % (falling) | 2.0 %, ss_hot falling |
-| The same with a 5 kHz sine on the input, project row | within 10 % | 0.73 % | 1.4 %, ss_hot |
-| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.005 % | 0.026 %, ss_hot |
-| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.04 % | 0.82 %, ss_cold |
-| Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.09 % | 0.11 %, ff_hot |
-| Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.6 us | 22.7 us at ss_cold, not met; listed |
-| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 20.1 uV, not met | 44.2 uV, ff_cold; listed |
-| THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot |
-| Model THD against the transistors' THD, 5 kHz, 2 Vpp, gain 4, 100 pF (model bench) | within 3 dB | 0.002 dB | 0.58 dB, ss_cold |
-| Fitted gain-bandwidth of the model, gain 1, 100 pF (model bench), project row | at least 2.5 MHz | 4.25 MHz | 2.67 MHz, ss_hot |
-| Failures of the logic's testbench at 50, 33.3 and 25 MHz (rtl bench, Icarus) | none | 0 | (no corner) |
-| Outputs unknown after reset (rtl bench, Icarus) | none | 0 | (no corner) |
-| Setup slack, slow and fast Liberty corners, 5 % derate (flow bench, routed block) | at least 0 ns | | 14.59 ns slow, 15.30 ns fast |
-| Hold slack, slow and fast Liberty corners, 5 % derate (flow bench, routed block) | at least 0 ns | | 0.52 ns slow, 0.10 ns fast |
-| Violations after detailed routing (flow bench) | none | | 0 |
+| Row | Limit | tt | Worst corner | Bench, view |
+|---|---|---|---|---|
+| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 58.4 deg (125 pF) | 50.5 deg, ff_hot 125 pF | loop, extracted core |
+| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.8 dB (75 pF) | 16.2 dB, ff_cold 75 pF | loop, extracted core |
+| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.03 MHz | 2.58 MHz, ss_hot | loop, extracted core |
+| Phase margin, gains 2, 4, 8 | at least 50 deg | 61.6 deg (gain 2, 125 pF) | 53.5 deg, ff_cold gain 2 | loop, extracted core |
+| Gain margin, gains 2, 4, 8 | at least 10 dB | 13.9 dB (gain 2, 125 pF) | 12.0 dB, ff_cold gain 2 | loop, extracted core |
+| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh stopped | at most -70 dBc | -113.6 dBc | -92.2 dBc, ff_hot | thd, extracted core |
+| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch) | at most -80 dBc | -132.9 dBc | -110.6 dBc, ff_hot | thd, extracted core |
+| Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.0 dB | 81.3 dB, ss_hot | noise, extracted core |
+| Settling to 0.1 %, 0.8 to 1.8 V step, refresh running | at most 2 us | 0.50 us | 0.67 us, ss_hot | step, extracted core |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.95 mV | (tt only) | offset, extracted core |
+| Supply current, 3.3 V, 27 C | at most 120 uA | 62.9 uA | (tt only) | idd, extracted core |
+| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0057 % | 0.090 %, ss_hot | transfer, extracted core |
+| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.013 % | (tt only) | sequence, logic in co-simulation, extracted core |
+| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.6 us, ss_hot | startup, logic in co-simulation, extracted core |
+| Gain error at DC, every gain, project row | at most 0.1 % | 0.0030 % | 0.064 %, ff_hot | dc_gain, extracted core |
+| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 0.84 % (falling) | 2.0 %, ss_hot falling | supply_step, extracted core |
+| The same with a 5 kHz sine on the input, project row | within 10 % | 0.73 % | 1.4 %, ss_hot | supply_step, extracted core |
+| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.005 % | 0.026 %, ss_hot | low_input_hold, extracted core |
+| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.04 % | 0.82 %, ss_cold | long_overload, extracted core |
+| Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.09 % | 0.11 %, ff_hot | ramp, logic in co-simulation, extracted core |
+| Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.6 us | 22.7 us at ss_cold, not met; listed | overload, extracted core |
+| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 20.1 uV, not met | 44.2 uV, ff_cold; listed | ripple, extracted core |
+| THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot | thd_floor, ladder schematic alone |
+| Model THD against the transistors' THD, 5 kHz, 2 Vpp, gain 4, 100 pF | within 3 dB | 0.002 dB | 0.58 dB, ss_cold | model, model against extracted core |
+| Fitted gain-bandwidth of the model, gain 1, 100 pF, project row | at least 2.5 MHz | 4.25 MHz | 2.67 MHz, ss_hot | model, fitted to the extracted core |
+| Failures of the logic's testbench at 50, 33.3 and 25 MHz | none | 0 | (no corner) | rtl, RTL in Icarus |
+| Outputs unknown after reset | none | 0 | (no corner) | rtl, RTL in Icarus |
+| Setup slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | | 14.59 ns slow, 15.30 ns fast | flow, routed block |
+| Hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | | 0.52 ns slow, 0.10 ns fast | flow, routed block |
+| Violations after detailed routing | none | | 0 | flow, routed block |
 
-The rows that are not met are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, and the ladder's mismatch at one crossing (doc/crossings.md). The causes and the four attempts at each are in doc/design_notes.md. The logic's block is 4,378 um2 of standard cells in a core of 7,679 um2 (flow bench); its rules and results are in doc/logic.md, and the model's in doc/model.md.
+The rows that are not met are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, and the ladder's mismatch at one crossing (doc/crossings.md). The causes and the four attempts at each are in doc/design_notes.md. The logic's block is 4,378 um2 of standard cells in a core of 7,679 um2; its rules and results are in doc/logic.md, and the model's in doc/model.md.
 
 ### Supply current
 
