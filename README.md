@@ -148,7 +148,7 @@ Timed on this 8-core machine:
 | clocked THD at gain 4, 5 kHz, tt (`make thd-clocked`) | 22.6 min |
 | one ramp run (1 ms, co-simulation) | 10 to 40 min a corner, the longest at ff_cold; the bench has 60 minutes |
 | Whole `signoff run signoff/cuedrive.toml` in the work tree, with the model, logic and fault runs | 70 min wall |
-| Whole `.ci/run` on a clean clone before the model and logic benches | 61 min wall (3,640 s) |
+| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 74 min wall (4,415 s) |
 
 The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI takes over an hour on 8 cores, and the ramp bench at ff_cold runs longer than signoff's default 30 minutes for one run, so the ramp bench sets 60. It was not run on 2 cores.
 
