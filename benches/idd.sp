@@ -48,6 +48,7 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 set num_threads=1
 save i(vdd) v(out)
 tran 10n 21.48u
+rusage accept rejected traniter trantime
 meas tran idd_avg avg i(vdd) from=8.68u to=21.48u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"

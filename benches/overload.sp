@@ -59,6 +59,7 @@ save i(vdd) v(out)
 * time step at node phpre, and with 10 ns the ff_cold run still stopped at a share edge 0.4 us
 * after the overdrive (design notes, simulator notes).
 tran 5n 170u 0 5n
+rusage accept rejected traniter trantime
 
 * QUIET STRETCHES
 let since = time - ref_start

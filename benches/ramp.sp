@@ -113,6 +113,7 @@ Lfixref6 xref.xopen.xcore.csg xref.xopen.vbo 1e9
 set num_threads=1
 save i(vdd) v(ready) v(outref) i(vddref)
 tran $&tclk $&stop 0 $&max_step
+rusage accept rejected traniter trantime
 
 * PERIOD AVERAGES
 * Each phase edge draws a spike from vdd through the level shifters, so the supply currents are

@@ -51,6 +51,7 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 set num_threads=1
 save v(out) v(vmid)
 tran 1n $&t_to 0 10n
+rusage accept rejected traniter trantime
 linearize v(out)
 let t_half = (t_from + t_to)/2
 meas tran first_half avg v(out) from=$&t_from to=$&t_half

@@ -99,6 +99,7 @@ XLOAD out 0 cuedrive_load cl=100p
 set num_threads=1
 save v(out) v(inp) v(vmid) v(phpre) v(err) v(ready) v(sel1) v(sel2) v(sel4) v(sel8)
 tran 5n $&stop
+rusage accept rejected traniter trantime
 
 * CONTROL CHECKS
 * The logic pins are read as levels over windows, with one clock of margin after each event. Ready

@@ -110,6 +110,7 @@ Lfixref6 xref.xopen.xcore.csg xref.xopen.vbo 1e9
 set num_threads=1
 save v(out) i(vdd) v(ready) v(outref) i(vddref)
 tran $&tclk $&stop
+rusage accept rejected traniter trantime
 
 * PERIOD AVERAGES
 * Each phase edge draws a spike from vdd through the level shifters, so the supply currents are

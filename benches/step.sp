@@ -46,6 +46,7 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .control
 set num_threads=1
 tran 2n 14u 0 5n
+rusage accept rejected traniter trantime
 linearize v(out)
 wrdata step.dat v(out)
 echo "steps = 2e-6 8e-6" > step.par

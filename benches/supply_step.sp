@@ -61,6 +61,7 @@ let t_stop = t_check + window/2
 * Steps of at most 10 ns: with 20 ns, a step that landed on a refresh edge ended on a collapsed
 * time step at node phpre in the sign-off run (design notes, simulator notes).
 tran 20n $&t_stop 0 10n
+rusage accept rejected traniter trantime
 let t_from = t_check - window/2
 meas tran idd_after avg i(vdd) from=$&t_from to=$&t_stop
 meas tran idd_ref avg i(vddref) from=$&t_from to=$&t_stop

@@ -57,6 +57,7 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .control
 set num_threads=1
 run
+rusage accept rejected traniter trantime
 linearize v(out)
 wrdata thd.dat v(out)
 echo "fsig = $&fsig" > thd.par

@@ -30,6 +30,7 @@ alter vsig dc = 1.3
 
 * SPECTRUM
 run
+rusage accept rejected traniter trantime
 linearize v(t4) v(out)
 wrdata thd.dat v(t4) v(out)
 echo "fsig = $&fsig" > thd.par

@@ -69,6 +69,7 @@ save v(out) v(inp) v(vmid)
 * Steps of at most 10 ns: with 20 ns, a step that landed on a refresh edge ended on a collapsed
 * time step at node phpre in the sign-off run (design notes, simulator notes).
 tran 20n $&stop 0 10n
+rusage accept rejected traniter trantime
 
 * LEVELS
 * Each level is averaged over 50 ns, against vmid at the pin. A measure that fails leaves the
