@@ -1,8 +1,9 @@
 * REFRESH PHASES
 * Stand-in for the control logic's refresh outputs where the logic does not run: from ref_start,
 * every run_div clocks, two precharge clocks, a gap, then two share clocks. Each phase reaches the
-* driver through 1 kOhm. Precharge is high from t = 0, so that the operating point finds Cs tied to
-* rt and vbo. With every switch open, Cs floats and no DC solution is found.
+* driver through 1 kOhm. Precharge is high from t = 0 until the first period's precharge ends, so
+* that the operating point finds Cs tied to rt and vbo whatever ref_start is. With every switch
+* open, Cs floats and no DC solution is found.
 * The edges are tanh steps of a behavioural source, 0.66 edge from 10 to 90 %, which set no
 * breakpoints. Pulse sources stalled the time step at the end of an edge on the extracted core
 * (overload bench at tt, ss_hot and ff_hot, step bench at ff_hot), whatever their edge and the
@@ -10,11 +11,11 @@
 * had stalled it before. The co-simulation benches run the logic's own phases through buffers.
 .param tclk={1/fclk} phase_period={run_div*tclk} edge_tau={0.3*edge}
 Bpre pre_src 0 v={vddd/2*(2
-+ + tanh((2*tclk + edge/2 - (time - ref_start - phase_period*floor((time - ref_start)/phase_period)))/edge_tau)
-+ + tanh(((time - ref_start - phase_period*floor((time - ref_start)/phase_period)) - phase_period + 2*edge)/edge_tau))}
++ + tanh((2*tclk + edge/2 - (max(time - ref_start, 0) - phase_period*floor(max(time - ref_start, 0)/phase_period)))/edge_tau)
++ + tanh(((max(time - ref_start, 0) - phase_period*floor(max(time - ref_start, 0)/phase_period)) - phase_period + 2*edge)/edge_tau))}
 Bshare share_src 0 v={vddd/2*(
-+ tanh(((time - ref_start - phase_period*floor((time - ref_start)/phase_period)) - 3*tclk - edge/2)/edge_tau)
-+ - tanh(((time - ref_start - phase_period*floor((time - ref_start)/phase_period)) - 5*tclk - edge/2)/edge_tau))}
++ tanh(((max(time - ref_start, 0) - phase_period*floor(max(time - ref_start, 0)/phase_period)) - 3*tclk - edge/2)/edge_tau)
++ - tanh(((max(time - ref_start, 0) - phase_period*floor(max(time - ref_start, 0)/phase_period)) - 5*tclk - edge/2)/edge_tau))}
 Rpre pre_src phpre 1k
 Rshare share_src phshare 1k
 * Breakpoints ahead of the edges. The tanh edges set no breakpoints, so the time step grew to its
