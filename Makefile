@@ -3,6 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := loop thd noise step offset idd transfer overload sequence startup
+JOBS ?= $(shell nproc)
 
 .PHONY: all deps test signoff check typical clean
 
@@ -31,10 +32,9 @@ signoff: all
 
 check: test signoff
 
+# The benches run side by side, one ngspice thread each, as in the sign-off run.
 typical: deps all
-	@for bench in $(TYPICAL_BENCHES); do \
-	  $(SIGNOFF) sim signoff/cuedrive.toml $$bench --corner tt || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/cuedrive.toml $(TYPICAL_BENCHES) --corner tt -j $(JOBS) --out build/typical
 
 clean:
 	rm -rf build

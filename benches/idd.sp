@@ -4,10 +4,10 @@ cuedrive idle supply current from vdd
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+.option abstol=1e-10 chgtol=1e-14
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

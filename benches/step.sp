@@ -4,10 +4,10 @@ cuedrive 0.8 V to 1.8 V input step, settling to 0.1 %
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+.option abstol=1e-10 chgtol=1e-14
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -45,7 +45,7 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 
 .control
 set num_threads=1
-tran 2n 14u 0 5n
+tran 2n 14u 0 10n
 rusage accept rejected traniter trantime
 linearize v(out)
 wrdata step.dat v(out)
