@@ -24,6 +24,10 @@ FITTED_VPP = (1.4, 1.8)      # THD fit amplitudes below the compared one; beyond
 LOOP_GAINS = (1, 2, 4, 8)
 RAMP_START, RAMP_END = 120e-6, 720e-6   # s, the input's slow rise across the range
 ITERATIONS = 7
+# The transistor THD records start from the operating point in the sharing state, whose loop
+# settles in microseconds, so a quarter period of settling and two periods recorded give the
+# same harmonics as one period and four at less than half the cost.
+SETTLE_PERIODS, RECORD_PERIODS = 0.25, 2
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such command|unable to open|undefined parameter|cannot open", re.I | re.M)
 
@@ -147,8 +151,8 @@ def run_thd(folder, name, deck):
     return wave
 
 
-def harmonics(wave, fsig):
-    result = thd(wave.signals[0], wave.step, fsig, harmonics=9, periods=4)
+def harmonics(wave, fsig, periods=4):
+    result = thd(wave.signals[0], wave.step, fsig, harmonics=9, periods=periods)
     return result.thd_dbc, result.harmonics_dbc[2], result.harmonics_dbc[3]
 
 
@@ -357,13 +361,14 @@ def main():
     gain, fsig, vpp_compared = COMPARED
     measured = {}
     for index, vpp in enumerate(FITTED_VPP + (vpp_compared,)):
-        deck = transistor_deck(f"cuedrive THD, {vpp:g} Vpp", sine(gain, fsig, vpp), gain, thd_body(fsig))
-        measured[vpp] = harmonics(run_thd(folder, f"thd_{index}", deck), fsig)
+        deck = transistor_deck(f"cuedrive THD, {vpp:g} Vpp", sine(gain, fsig, vpp), gain,
+                               thd_body(fsig, settle=SETTLE_PERIODS, periods=RECORD_PERIODS))
+        measured[vpp] = harmonics(run_thd(folder, f"thd_{index}", deck), fsig, periods=RECORD_PERIODS)
 
     check_gain, check_vpp = CHECKED
     deck = transistor_deck(f"cuedrive THD, gain {check_gain}, {check_vpp:g} Vpp", sine(check_gain, fsig, check_vpp),
-                           check_gain, thd_body(fsig))
-    checked = harmonics(run_thd(folder, "thd_check", deck), fsig)
+                           check_gain, thd_body(fsig, settle=SETTLE_PERIODS, periods=RECORD_PERIODS))
+    checked = harmonics(run_thd(folder, "thd_check", deck), fsig, periods=RECORD_PERIODS)
 
     # MODEL
     card, miss = fit_harmonics(folder, parameters, measured)
