@@ -2,14 +2,15 @@ cuedrive refresh ripple on out at gain 8
 .param gain=8 cload=100p
 .param fclk=50meg run_div=32 ref_start=0 edge=5n
 .param periods=8 t_from=12u t_to={t_from + periods*run_div/fclk}
-* The record opens 12 us in, about 2.7 time constants of the refresh at 50 MHz; the detrend below
-* takes out what is left of Cb's settling, and the figure moved by 0.1 uV against a 20 us start.
+* The record opens 12 us in, about 2.7 time constants of the refresh at 50 MHz, and the detrend
+* below takes out what is left of Cb's settling.
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
 * The ripple sits far below the default tolerances of 130 uV on out, hence the tight reltol.
 * chgtol at 1e-13 loosens only the few-fF nodes of the shifters, which took most of the steps on
-* each edge, and moved the figure by 0.1 uV at tt.
+* each edge. With it and the 12 us start the figure moved by 0.1 uV at tt against the default
+* chgtol and a 20 us start.
 .option method=gear reltol=1e-5 vntol=1e-8 chgtol=1e-13
 
 * SUPPLIES AND REFERENCES
