@@ -12,7 +12,11 @@ cuedrive power-up with the input held at 0 V through hold, gain 1
 .option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+* A charge tolerance of 1e-13 C lets the level shifters' few-fF nodes take steps of a nanosecond
+* on each edge rather than tens of picoseconds.
+* The KLU solver, faster elsewhere, let the operating point of this bench fall back to a transient
+* one at most corners and fail at ff_cold, so the default Sparse solver stays.
+.option abstol=1e-10 chgtol=1e-13
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -54,9 +58,10 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 set num_threads=1
 save i(vdd) i(vddref) v(out) v(outref)
 let t_stop = t_check + window/2
-* Steps of at most 10 ns: with 20 ns, a step that landed on a refresh edge ended on a collapsed
-* time step at node phpre in the sign-off run (design notes, simulator notes).
-tran 20n $&t_stop 0 10n
+* Steps of at most 50 ns. The stand-in's breakpoints start a small step ahead of every refresh
+* edge. With 100 ns, a step into the output's slew at the start of the long overload failed at
+* ss_cold in one trial, and every step cut from there failed too.
+tran 20n $&t_stop 0 50n
 rusage accept rejected traniter trantime
 let t_from = t_check - window/2
 meas tran idd_after avg i(vdd) from=$&t_from to=$&t_stop

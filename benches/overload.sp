@@ -4,10 +4,13 @@ cuedrive overload at gain 8, 20 us of overdrive each way
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include refresh_phases.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+* A charge tolerance of 1e-13 C lets the level shifters' few-fF nodes take steps of a nanosecond
+* on each edge rather than tens of picoseconds.
+.option abstol=1e-10 chgtol=1e-13
+.option klu
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -17,10 +20,13 @@ Rmid mid_src vmid 10
 Ibias 0 ibias 5u
 Ribias ibias 0 10meg
 * 1.3 V, then 1.6 V and 1.0 V for 20 us each; gain 8 would need 3.7 V and -1.1 V out
-* The refresh takes Cb from the operating point's charge to its own with a time constant of about
-* 10 us, which moves the supply current by 2%, so the idle reference and the overdrive start 40 us
-* later than they did after the former 1 us hold.
-Vin in_src 0 pwl(0 1.3 50u 1.3 50.05u 1.6 70u 1.6 70.05u 1.3 110u 1.3 110.05u 1.0 130u 1.0 130.05u 1.3 170u 1.3)
+* The operating point puts Cb at the refresh's target, so the supply current starts within 0.7% of
+* its refresh-settled value, and at ss_cold less than 0.01% is left in the 5 us of idle reference
+* before t_idle. t_idle lies 30 refresh periods before the former 50 us, so that the overdrive
+* meets the refresh in the same phase: the recovery time moves by up to a period with that phase.
+.param t_idle=30.8u
+Vin in_src 0 pwl(0 1.3 {t_idle} 1.3 {t_idle+0.05u} 1.6 {t_idle+20u} 1.6 {t_idle+20.05u} 1.3
++ {t_idle+60u} 1.3 {t_idle+60.05u} 1.0 {t_idle+80u} 1.0 {t_idle+80.05u} 1.3 {t_idle+120u} 1.3)
 Rin in_src inp 1k
 
 * GAIN PINS
@@ -39,8 +45,11 @@ XLOAD out 0 cuedrive_load cl={cload}
 
 * OPERATING-POINT FIXTURE
 * M10's gate and the pseudo-resistors' diode midpoints rest on up to 1e16 Ohm cold, which no DC
-* solution finds by itself. The inductors tie them to vbo at DC and stay above 1e12 Ohm over the record.
-Lfix xdut.xopen.xcore.g10 xdut.xopen.vbo 1e9
+* solution finds by itself. The inductors tie them at DC and stay above 1e12 Ohm over the record.
+* M10's gate goes to V1 - (rt - vbo), the voltage that the refresh puts across Cb. Tied to vbo, it
+* left Cb hundreds of mV from that and the supply current 10 to 15 times its settled value.
+Bfix fix_g10 0 v=v(xdut.xopen.xcore.v1)-v(xdut.xopen.xcore.rt)+v(xdut.xopen.vbo)
+Lfix xdut.xopen.xcore.g10 fix_g10 1e9
 Lfix1 xdut.xopen.xcore.pr1 xdut.xopen.vbo 1e9
 Lfix2 xdut.xopen.xcore.pr2 xdut.xopen.vbo 1e9
 Lfix3 xdut.xopen.xcore.pr3 xdut.xopen.vbo 1e9
@@ -48,6 +57,7 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .nodeset v(out)=1.3
 
 .csparam tclk={tclk} run_div={run_div} ref_start={ref_start}
+.csparam t_idle={t_idle}
 
 * The refresh edges, all within the first 6 clocks and the last clock of each period, draw spikes
 * of several times the idle current from vdd. The supply current is therefore judged only from 8
@@ -55,10 +65,11 @@ Lfix4 xdut.xopen.xcore.pr4 xdut.xopen.vbo 1e9
 .control
 set num_threads=1
 save i(vdd) v(out)
-* Steps of at most 5 ns. With 20 ns, a step that landed on a refresh edge ended on a collapsed
-* time step at node phpre, and with 10 ns the ff_cold run still stopped at a share edge 0.4 us
-* after the overdrive (design notes, simulator notes).
-tran 5n 170u 0 5n
+* Steps of at most 50 ns. The stand-in's breakpoints start a small step ahead of every refresh
+* edge. With 100 ns, a step into the output's slew at the start of the long overload failed at
+* ss_cold in one trial, and every step cut from there failed too.
+let t_stop = t_idle + 120u
+tran 5n $&t_stop 0 50n
 rusage accept rejected traniter trantime
 
 * QUIET STRETCHES
@@ -68,9 +79,10 @@ let quiet = (phase ge 8*tclk) & (phase le (run_div - 2)*tclk)
 let idd_quiet = i(vdd)*quiet
 
 * IDLE REFERENCE
-meas tran out_ref avg v(out) from=45u to=50u
-meas tran idd_quiet_avg avg idd_quiet from=45u to=50u
-meas tran quiet_share avg quiet from=45u to=50u
+let t_ref = t_idle - 5u
+meas tran out_ref avg v(out) from=$&t_ref to=$&t_idle
+meas tran idd_quiet_avg avg idd_quiet from=$&t_ref to=$&t_idle
+meas tran quiet_share avg quiet from=$&t_ref to=$&t_idle
 let idd_ref = idd_quiet_avg/quiet_share
 echo "idd_ref = $&idd_ref"
 
@@ -78,10 +90,13 @@ echo "idd_ref = $&idd_ref"
 let out_err = abs(v(out) - out_ref)/abs(out_ref)
 let idd_err = abs(i(vdd) - idd_ref)/abs(idd_ref)
 let bad = (out_err gt 0.01) or ((idd_err gt 0.01) and quiet)
-let after_high = bad*(time gt 70.05u)*(time lt 110u)*time
-let after_low = bad*(time gt 130.05u)*time
-let recover_high = vecmax(after_high) - 70.05u
-let recover_low = vecmax(after_low) - 130.05u
+let t_back = t_idle + 20.05u
+let t_low = t_idle + 60u
+let t_back_low = t_idle + 80.05u
+let after_high = bad*(time gt t_back)*(time lt t_low)*time
+let after_low = bad*(time gt t_back_low)*time
+let recover_high = vecmax(after_high) - t_back
+let recover_low = vecmax(after_low) - t_back_low
 let high_us = 1e6*recover_high
 let low_us = 1e6*recover_low
 if high_us lt 0

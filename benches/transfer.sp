@@ -4,10 +4,13 @@ cuedrive transfer, every gain in turn through the level shifters and gain switch
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include refresh_phases.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+* A charge tolerance of 1e-13 C lets the level shifters' few-fF nodes take steps of a nanosecond
+* on each edge rather than tens of picoseconds.
+.option abstol=1e-10 chgtol=1e-13
+.option klu
 
 * SCHEDULE
 * vdd comes up in ramp_time, because the operating point with vdd up does not converge at the cold
@@ -66,8 +69,10 @@ XLOAD out 0 cuedrive_load cl=100p
 .control
 set num_threads=1
 save v(out) v(inp) v(vmid)
-* Steps of at most 10 ns: with 20 ns, a step that landed on a refresh edge ended on a collapsed
-* time step at node phpre in the sign-off run (design notes, simulator notes).
+* Steps of at most 10 ns. With 20 ns, a step that landed on a refresh edge ended on a collapsed
+* time step at node phpre in an earlier sign-off run (design notes, simulator notes). At gain 8 and
+* ss_hot the output still moves by about 140 uV/us when each level is read, and 20 ns steps moved
+* that gain error by 0.002%.
 tran 20n $&stop 0 10n
 rusage accept rejected traniter trantime
 

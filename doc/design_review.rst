@@ -84,9 +84,9 @@ A row marked as listed stands in signoff/pending with its reason.
        off. With two precharge clocks and Cs's top plate on the g10 side the sign-off run gives
        8.6 us at tt, 15.7 us at ss_hot, 6.2 us at ff_cold and 2.9 us at ff_hot, but 22.7 us at
        ss_cold, where the overload moves Cb furthest through the parasitic charge of the floating
-       Cs plates. The ff_cold run finishes with steps of at most 5 ns (design notes). A Cs
-       of twice the size had made it slower, not faster (24.9 us at tt, 39.9 us at ss_hot,
-       overload bench, schematic core, before the plate swap).
+       Cs plates. The ff_cold run first stopped on a collapsed time step and now finishes
+       (design notes, simulator notes). A Cs of twice the size had made it slower, not faster
+       (24.9 us at tt, 39.9 us at ss_hot, overload bench, schematic core, before the plate swap).
    * - DR7
      - Hold is counted from reset, not from the supply. A reset released while vdd still ramps
        leaves Cb charged to the wrong level and ready high with Iq far off.
@@ -243,7 +243,8 @@ change on the extracted core at all five corners unless a row names another run.
        first ended a clock before the V1 side through its own shifter. Since the third round both
        switches of a pair switch together from one phase, so the shifters' unequal edges no longer
        skew a pair.
-     - Row idd against the refresh-settled current; the Iq benches' reference drivers.
+     - Row idd against the refresh-settled current; the Iq benches' reference drivers, and the
+       long overload bench's own current before the overdrive.
      - Met for the rows. Cb settles within about 6 mV of rt - vbo at tt (ripple study, schematic), about 2% of Iq, and the Iq rows compare against a driver with the same offset.
    * - DR19
      - A ripple at f_ref of -80 dBc of the 1 Vpp sine, folded into the band by a sampling ADC,
