@@ -125,6 +125,24 @@ def test_thd_case_last_periods():
     assert tap.amplitude == pytest.approx(0.25, rel=1e-6)
 
 
+def test_thd_refresh_tones_on_whole_bins():
+    # Two periods at 5 kHz hold 625 periods of the refresh at 50 MHz/32, so its tones, their
+    # sidebands and their aliases at the 10 MHz sample rate fall on whole bins. One period holds
+    # 312.5, and the same tones leak into the harmonics. The tones stop short of the clock,
+    # whose multiples fold onto the signal's own bins at this sample rate.
+    fsig, step, f_refresh = 5000.0, 1e-7, 50e6 / 32
+    time = np.arange(4000) * step
+    harmonics = {2: (-112.0, 0.4), 3: (-121.0, -1.2)}
+    clean = sine(time, fsig, 1.0, 0.0, harmonics, dc=1.3)
+    tones = sum(1e-3 * np.cos(2 * math.pi * (order * f_refresh + side * fsig) * time + order)
+                for order in range(1, 32) for side in (-1, 0, 1))
+    result = thd(clean + tones, step, fsig, periods=2)
+    assert result.harmonics_dbc[2] == pytest.approx(-112.0, abs=1e-3)
+    assert result.harmonics_dbc[3] == pytest.approx(-121.0, abs=1e-3)
+    leaky = thd((clean + tones)[:2000], step, fsig, periods=1)
+    assert leaky.harmonics_dbc[2] > -110
+
+
 def test_thd_truncated_case_fails():
     wave = read_wrdata(CASES / "thd_truncated" / "thd.dat")
     with pytest.raises(MeasError, match="shorter than 4 periods"):
