@@ -193,8 +193,8 @@ change on the extracted core at all five corners unless a row names another run.
      - high
      - No current monitor. The refresh shares a capacitor charged to rt - vbo, which carries no
        signal, across Cb.
-     - Rows supply_step_signal_idd (5 kHz sine on the input); bench thd_clocked (make thd-clocked).
-     - Met. The supply current after a 0.3 V step with the sine on the input stays within the row at every corner (README results table). The clocked THD at tt is -114.1 dBc (make thd-clocked, schematic core).
+     - Rows supply_step_signal_idd (5 kHz sine on the input) and thd_g4 (refresh running).
+     - Met. The supply current after a 0.3 V step with the sine on the input stays within the row at every corner (README results table). With the refresh running, THD at 5 kHz is -111.4 dBc at tt and -92.3 dBc at ff_hot (thd bench, extracted core).
    * - DR13
      - A replica small enough for 2 uA has 14 mV of threshold sigma, so a comparator on it faults
        at the right Iq for many parts.
@@ -255,10 +255,11 @@ change on the extracted core at all five corners unless a row names another run.
    * - DR20
      - Each phase edge costs many time steps, so a clocked THD record runs for minutes to hours.
      - medium
-     - One clocked THD run was timed at tt. The THD rows run with the clock stopped in its
-       sharing state, and the clocked record is the make target thd-clocked.
-     - Bench thd_clocked (make thd-clocked), CI wall time in the README.
-     - Recorded. The clocked record took 22.6 minutes at tt, so the THD rows run with the clock stopped; CI wall time in the README.
+     - The 5 kHz row runs with the refresh at 50 MHz over two periods at looser tolerances. The
+       1 kHz stretch row runs with the clock stopped in its sharing state, and its clocked
+       record is the make target thd-clocked.
+     - Bench thd (row thd_g4), make thd-clocked, run times in the README.
+     - Recorded. The clocked 5 kHz record takes 2.0 to 2.9 minutes a corner (design notes, clocked records); CI wall time in the README.
    * - DR21
      - A replica at another drain voltage and current density gives M9 and M10 unequal currents
        at V1 = rt, so Iq drifts after every hold.

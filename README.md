@@ -113,7 +113,8 @@ The loop bench measures the loop gain by Tian's double injection, and the loopfi
 
 | Run | Command | Result |
 |---|---|---|
-| THD with the refresh running at 50 MHz, gain 4, 5 kHz, 2 Vpp, tt, schematic core | `make thd-clocked` | -114.05 dBc (HD2 -114.8, HD3 -122.5 dBc), 22.6 minutes of wall time |
+| THD of the stretch case (gain 1, 1 kHz, 1 Vpp) with the refresh running at 50 MHz, tt and ff_hot, extracted core | `make thd-clocked` | -130.8 dBc at tt (HD2 -131.3 dBc), -111.9 dBc at ff_hot (HD2 -111.9 dBc), 10.1 minutes of wall time |
+| THD at gain 4, 5 kHz, 2 Vpp with the refresh stopped, tt and ff_hot, extracted core | `make thd-stopped` | -113.6 dBc at tt, -92.2 dBc at ff_hot |
 | Crossings of the ranges | `make crossings` | doc/crossings.md |
 | Offset by matched group | `make offset-breakdown`, schematic core | above |
 | Model cards at tt, ss_hot and ff_hot, THD against amplitude at every gain and long spectra, model | `make model-sweeps` | doc/model.md; at tt, gain 4: -140.3, -120.1 and -113.6 dBc at 0.1, 1 and 2 Vpp |
@@ -145,7 +146,8 @@ Timed on this 8-core machine:
 
 | Run | Time |
 |---|---|
-| clocked THD at gain 4, 5 kHz, tt (`make thd-clocked`) | 22.6 min |
+| one thd run at gain 4, 5 kHz, refresh running | 2.0 to 2.9 min a corner |
+| clocked THD of the stretch case, tt and ff_hot side by side (`make thd-clocked`) | 10.1 min |
 | one ramp run (1 ms, co-simulation) | 10 to 40 min a corner, the longest at ff_cold; the bench has 60 minutes |
 | Whole `signoff run signoff/cuedrive.toml` in the work tree, with the model, logic and fault runs | 70 min wall |
 | Whole `.ci/run` on a clean clone, builds, tests and sign-off | 74 min wall (4,415 s) |
@@ -164,7 +166,7 @@ The refresh makes every clocked transient costly (each phase edge takes a few hu
 | meas/ | THD, settling and pole-fit measurements, the model's fits and the post scripts that the benches call |
 | design/ | gm/ID sweep, table builder, sizing script and the offset breakdown |
 | layout/ | the core's gdstk script, its PCell reader, the project's rule measurement and the layout picture |
-| mk/ | make fragments, and the configurations of the runs outside the sign-off run (clocked THD, crossings) |
+| mk/ | make fragments, and the configurations of the runs outside the sign-off run (THD with the refresh forced on or off, crossings) |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | tests/ | pytest suites; tests/cases/ holds inputs the project wrote itself |
 | doc/ | datasheet with its generator and plots, design review table, design notes, the model and logic notes, and the crossings |

@@ -248,9 +248,23 @@ from the same run, averaged over whole refresh periods.
 - **Release on the ramp's end.** At the 3.0 V corners vdd reaches 3.0 V as the ramp ends, and a
   reset release at that instant set two breakpoints a rounding error apart in the start-up and
   ramp benches. The release now comes 1 ns later.
-- **Clocked records.** Each refresh edge costs a few hundred time steps, so a THD record with the
-  refresh running takes about a million steps. The THD rows run with the clock stopped in the
-  sharing state, and `make thd-clocked` runs the 5 kHz record with the refresh at 50 MHz.
+- **Clocked records.** At reltol 1e-4 and chgtol 1e-15 each refresh edge took about 125 accepted
+  steps, and the 1 ms THD record with the refresh at 50 MHz took 862,000 of them and 54 minutes at
+  tt on the extracted core, so the THD rows ran with the refresh stopped in its sharing state. The
+  thd bench now runs the 5 kHz row with the refresh running, over 20 us of settling and two
+  periods at reltol 1e-3 and chgtol 1e-12: about 35,000 steps and 2.0 to 2.9 minutes a corner.
+  Against the old record and tolerances the figure moved by 0.11 dB at tt and 0.08 dB at ff_hot
+  (`signoff sim`, extracted core). chgtol 1e-11 saved another 10 % of the steps but moved the
+  figure at tt by 0.4 dB, with the higher harmonics rising out of the floor, so the bench stays at
+  1e-12. The clocked 1 kHz record at gain 1, near -131 dBc at tt, moved by 0.5 dB with reltol 1e-4.
+- **Refresh tones in the THD record.** The share kicks out by an amount that the signal
+  modulates, so the spectrum holds tones at f_ref and f_ref plus and minus 5 kHz, the latter at
+  -87 dBc at tt. Two periods at 5 kHz hold 625 refresh periods, so every tone and alias falls on
+  a whole bin and none leaks into the harmonics. With the refresh running, THD is 2.1 dB above the
+  stopped figure at tt, 4.3 dB at ss_hot and 0.1 dB at ff_hot. At 25 MHz it came to -113.4 dBc at
+  tt against -111.4 dBc at 50 MHz, so the bench runs the harder 50 MHz. The 1 kHz stretch record would hold five times the edges,
+  so that row still runs with the refresh stopped; `make thd-clocked` runs it clocked, and
+  `make thd-stopped` gives the 5 kHz row with the refresh stopped.
 
 ## Open items
 
