@@ -18,10 +18,14 @@ class CostError(Exception):
 
 
 def run_cost(folder):
-    """Wall seconds from the run's command file to its last file, and ngspice's transient counters."""
-    started = folder / "run.log.cmd"
-    if not started.is_file():
-        raise CostError(f"{folder} holds no run.log.cmd")
+    """Wall seconds from the run's command file to its last file, and ngspice's transient counters.
+
+    A deck's run starts with run.log.cmd, a command bench's with command.log.cmd.
+    """
+    starts = [folder / name for name in ("run.log.cmd", "command.log.cmd") if (folder / name).is_file()]
+    if not starts:
+        raise CostError(f"{folder} holds neither run.log.cmd nor command.log.cmd")
+    started = starts[0]
     files = [path for path in folder.rglob("*") if path.is_file()]
     wall = max(path.stat().st_mtime for path in files) - started.stat().st_mtime
     log = folder / "run.log"
@@ -38,10 +42,17 @@ def collect(out):
     if not spec.is_dir():
         raise CostError(f"{spec} is missing: give the out folder of a sign-off run")
     runs = []
-    for command in sorted(spec.glob("*/*/run.log.cmd")):
-        folder = command.parent
+    folders = {path.parent for pattern in ("*/*/run.log.cmd", "*/*/command.log.cmd") for path in spec.glob(pattern)}
+    for folder in sorted(folders):
         wall, counts = run_cost(folder)
         runs.append((folder.parent.name, folder.name, wall, counts))
+    # A planted fault reruns its row in a copy of the project, under faults/NAME/run
+    for fault in sorted(Path(out).glob("faults/*/run/spec")):
+        name = fault.parent.parent.name
+        folders = {path.parent for pattern in ("*/*/run.log.cmd", "*/*/command.log.cmd") for path in fault.glob(pattern)}
+        for folder in sorted(folders):
+            wall, counts = run_cost(folder)
+            runs.append((f"{folder.parent.name}, fault {name}", folder.name, wall, counts))
     if not runs:
         raise CostError(f"{spec} holds no runs")
     return runs
