@@ -2,10 +2,12 @@ cuedrive sequence, the whole driver with its control logic from reset through ev
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+* The charge tolerance is reltol times the larger of a node's charge and chgtol, so a chgtol
+* below the level shifters' few fF times a volt made every refresh edge cost a hundred steps.
+.option abstol=1e-10 chgtol=1e-13
 * ngspice cuts trtol to 1 when XSPICE devices are present, and steps then failed at ff_hot with
 * timestep too small, so trtol keeps its usual value of 7.
 .option xtrtol=7
