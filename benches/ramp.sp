@@ -2,10 +2,12 @@ cuedrive slow power-up, supply current after a 1 ms ramp with the control logic 
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+* The charge tolerance is reltol times the larger of a node's charge and chgtol, so a chgtol
+* below the level shifters' few fF times a volt made every refresh edge cost a hundred steps.
+.option abstol=1e-10 chgtol=1e-13
 * ngspice cuts trtol to 1 when XSPICE devices are present, and steps then failed at ff_hot with
 * timestep too small, so trtol keeps its usual value of 7.
 .option xtrtol=7
@@ -20,7 +22,7 @@ cuedrive slow power-up, supply current after a 1 ms ramp with the control logic 
 * and a release on that instant set two breakpoints a rounding error apart, so release comes 1 ns
 * later.
 .param ramp_time=1.00007m release={ramp_time*3.0/vdd + 1n} settle=35u edge=3n
-.param fclk=25meg run_div=32 tclk={1/fclk} avg_periods=4 quiet=10u max_step=50n
+.param fclk=25meg run_div=32 tclk={1/fclk} avg_periods=4 quiet=10u max_step=70n
 .param stop={ramp_time + settle + (avg_periods*run_div/2 + 2)*tclk}
 
 * SUPPLIES AND REFERENCES
@@ -51,9 +53,13 @@ aadc [rst 0 0 0 g0] [rst_d g3_d g2_d g1_d g0_d] adc
 actrl [clk_d rst_d g3_d g2_d g1_d g0_d] [s8_d s4_d s2_d s1_d share_d pre_d err_d ready_d] ctrl
 * Icarus cannot step back in time. An output delay longer than the longest step lets d_cosim
 * pass every output on without cutting back a step that ngspice has taken, which otherwise ends in
-* a time reversal when the shorter step fails. The ramp runs with steps of up to max_step, so all
-* outputs move 60 ns later together.
-.model ctrl d_cosim delay=60n simulation="ivlng" sim_args=["$ROOT/build/rtl/cuedrive_ctrl.vvp"]
+* a time reversal when the shorter step fails. d_cosim also keeps only the last output change
+* made within one step, so no step may hold two clock edges that change an output. Those come a
+* clock apart at the closest, and each change sets a breakpoint one delay later, which restarts the
+* steps small. Steps of up to max_step with a delay of 75 ns, both under two clocks, keep changes
+* apart; with 250 ns steps and a 300 ns delay whole refresh phases were lost after hold. All
+* outputs move 75 ns later together.
+.model ctrl d_cosim delay=75n simulation="ivlng" sim_args=["$ROOT/build/rtl/cuedrive_ctrl.vvp"]
 adac [s8_d s4_d s2_d s1_d share_d pre_d err_d ready_d] [c8 c4 c2 c1 cshare cpre err ready] dac
 .model dac dac_bridge out_low=0 out_high={vddd} t_rise={edge} t_fall={edge}
 
@@ -111,7 +117,7 @@ Lfixref6 xref.xopen.xcore.csg xref.xopen.vbo 1e9
 
 .control
 set num_threads=1
-save i(vdd) v(ready) v(outref) i(vddref)
+save i(vdd) v(ready) v(outref) i(vddref) v(phpre)
 tran $&tclk $&stop 0 $&max_step
 rusage accept rejected traniter trantime
 
@@ -124,7 +130,8 @@ let charge = integ(i(vdd))
 let charge_ref = integ(i(vddref))
 let area_ref = integ(v(outref))
 let ready_now = v(ready)
-linearize charge charge_ref area_ref ready_now
+let pre_now = v(phpre)
+linearize charge charge_ref area_ref ready_now pre_now
 * The record ends a quarter clock past the grid, since the ramp ends 70 ns past a whole
 * millisecond, and linearize puts its last point a clock step past the last one inside, beyond
 * the data, where the integrals stop growing. That point is dropped: kept, it made the last
@@ -146,12 +153,31 @@ let window_start = centre_index - avg_periods*half
 let window_end = centre_index + avg_periods*half
 let idd_after = (charge[window_start] - charge[window_end])/(avg_periods*span)
 
+* REFRESH RATE
+* Precharge rising edges are counted on the grid after release, because a lost output of the logic
+* shows first as a missing refresh period. Each precharge lasts two clocks, so every one holds a
+* point of the grid. Hold runs the refresh every 6 clocks, and it runs every run_div clocks after.
+let failures = 0
+let logic = vddd/2
+let pre_on = pre_now gt logic
+let ready_after = (ready_now gt logic) * (time gt release)
+let t_ready = vecmin(time*ready_after + 2*stop*(1 - ready_after))
+let pre_rise = pre_on[1,points-1] * (1 - pre_on[0,points-2])
+let rise_time = time[1,points-1]
+let hold_rises = mean(pre_rise * (rise_time ge release + 1u) * (rise_time lt t_ready))*(points - 1)
+let run_rises = mean(pre_rise * (rise_time ge t_ready + span))*(points - 1)
+let hold_expected = (t_ready - release - 1u)/(6*tclk)
+let run_expected = (stop - t_ready - span)/span
+if abs(hold_rises - hold_expected) > 1 | abs(run_rises - run_expected) > 1
+  echo "ERROR: the refresh not at clk/6 in hold or at clk/run_div after, $&hold_rises and $&run_rises precharges"
+  let failures = failures + 1
+end
+
 * REFERENCE
 * The reference values are averaged over the whole refresh periods that fit in the quiet stretch.
 * The refresh kicks on out and the edges' current spikes leave about 20 uV and 0.5% between period
 * averages even when settled, so the reference counts as still only within 100 uV and 1%, a tenth
 * of the row.
-let failures = 0
 let periods = floor(quiet/span)
 let first = points - 1 - periods*run_div
 let t_quiet = time[first]
@@ -160,6 +186,7 @@ let idd_ref = (charge_ref[first] - charge_ref[points-1])/(periods*span)
 let at_end = centre ge t_quiet + span/2 - tclk/2
 let ref_out_drift = vecmax(out_ref_run*at_end - 1e9*(1 - at_end)) - vecmin(out_ref_run*at_end + 1e9*(1 - at_end))
 let ref_idd_drift = vecmax(idd_ref_run*at_end - 1e9*(1 - at_end)) - vecmin(idd_ref_run*at_end + 1e9*(1 - at_end))
+echo "Reference drift over the quiet stretch: $&ref_out_drift V, $&ref_idd_drift A"
 if ref_out_drift > 100u | ref_idd_drift > 10m*abs(idd_ref)
   echo "ERROR: the reference driver still moves at the end, $&ref_out_drift V and $&ref_idd_drift A"
   let failures = failures + 1
