@@ -2,10 +2,12 @@ cuedrive sequence, the whole driver with its control logic from reset through ev
 .include ../circuits/cuedrive.spice
 .include ../circuits/cuedrive_load.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 * With the extracted core the refresh edges stopped the time step at the default current
 * tolerance of 1 pA (overload bench, tt). 100 pA lies far below every current measured here.
-.option abstol=1e-10 chgtol=1e-15
+* The charge tolerance is reltol times the larger of a node's charge and chgtol, so a chgtol
+* below the level shifters' few fF times a volt made every refresh edge cost a hundred steps.
+.option abstol=1e-10 chgtol=1e-13
 * ngspice cuts trtol to 1 when XSPICE devices are present, and steps then failed at ff_hot with
 * timestep too small, so trtol keeps its usual value of 7.
 .option xtrtol=7
@@ -86,6 +88,15 @@ XB4 sel4 b4 vddd 0 sg13g2_buf_2
 XB8 sel8 b8 vddd 0 sg13g2_buf_2
 XBSHARE phshare bshare vddd 0 sg13g2_buf_2
 XBPRE phpre bpre vddd 0 sg13g2_buf_2
+* The buffer inputs carry an estimated 10 fF of the logic's wiring. With only the buffer's gate behind
+* 100 Ohm, bshare was a node of well under a picosecond, and the start-up run at ss_cold stopped
+* there on a collapsed time step at a share edge.
+Cwb1 b1 0 10f
+Cwb2 b2 0 10f
+Cwb4 b4 0 10f
+Cwb8 b8 0 10f
+Cwbshare bshare 0 10f
+Cwbpre bpre 0 10f
 
 * DRIVER AND LOAD
 XDUT vdd 0 vddd inp vmid out ibias sel1 sel2 sel4 sel8 phshare phpre cuedrive
