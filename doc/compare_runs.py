@@ -69,7 +69,7 @@ def compare(old, new, bounds):
         moved = abs(after - before)
         gap = distance(before, bounds[name])
         allowed = None if gap is None else gap / 10
-        within = "yes" if allowed is not None and moved < allowed else "no"
+        within = "yes" if allowed is not None and (moved < allowed or moved == 0) else "no"
         if bounds[name][2]:
             within += " (stretch)"
         elif within == "no":
@@ -80,14 +80,45 @@ def compare(old, new, bounds):
     return "\n".join(lines), misses
 
 
+def by_row(old, new, bounds):
+    """One line a row: the figure that used the largest share of its allowance."""
+    lines = ["| Row | Points | Largest move, share of a tenth | Where | Before | After |",
+             "|---|---|---|---|---|---|"]
+    for name in sorted({key[0] for key in set(old) | set(new)}):
+        keys = sorted(key for key in set(old) | set(new) if key[0] == name)
+        worst = None
+        missing = 0
+        for key in keys:
+            before, after = old.get(key), new.get(key)
+            if before is None or after is None:
+                missing += 1
+                continue
+            gap = distance(before, bounds[name])
+            moved = abs(after - before)
+            share = 0.0 if moved == 0 else (float("inf") if not gap else moved / (gap / 10))
+            if worst is None or share > worst[0]:
+                worst = (share, key[1], before, after)
+        count = f"{len(keys) - missing} of {len(keys)}"
+        if worst is None:
+            lines.append(f"| {name} | {count} | | | | |")
+        else:
+            stretch = " (stretch)" if bounds[name][2] else ""
+            lines.append(f"| {name}{stretch} | {count} | {worst[0]:.2f} | {worst[1]} | {worst[2]:.6g} | {worst[3]:.6g} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("old", help="out folder of the earlier run")
     parser.add_argument("new", help="out folder of the later run")
     parser.add_argument("--config", default="signoff/cuedrive.toml")
+    parser.add_argument("--by-row", action="store_true", help="one line a row, its largest move")
     args = parser.parse_args()
     try:
-        text, misses = compare(values(args.old), values(args.new), limits(args.config))
+        old, new, bounds = values(args.old), values(args.new), limits(args.config)
+        text, misses = compare(old, new, bounds)
+        if args.by_row:
+            text = by_row(old, new, bounds) + "\n\n" + text.splitlines()[-1]
     except (CompareError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"compare_runs: error: {error}", file=sys.stderr)
         sys.exit(2)

@@ -130,11 +130,15 @@ A row marked as listed stands in signoff/pending with its reason.
      - The CI estimate came close to its time limit on two cores, with the THD stretch run and
        the co-simulations the longest.
      - medium
-     - Each long bench is timed once before the CI budget is set.
-     - Wall time of the whole sign-off run.
-     - Recorded in the README with the wall time of the sign-off and clean-clone CI runs. The
-       refresh made every clocked transient costlier, and the start-up record was shortened for
-       it. With the model, logic and fault runs the sign-off run takes 70 minutes on 8 cores.
+     - Each long bench is timed once before the CI budget is set. Every bench sets minutes to
+       about twice its longest run, and the clocked benches take the looser charge tolerance,
+       step limits and records of the design notes (simulation cost).
+     - Wall time of the whole sign-off run and of the clean-clone CI run; the cost table of
+       ``python3 doc/run_cost.py build/signoff/cuedrive``.
+     - Met. The clean-clone CI run takes 24.5 minutes on 8 cores, its sign-off run 139
+       run-minutes, and the longest run (ramp at ff_cold) 9.6 minutes, against 74 minutes and
+       about 410 run-minutes before the cost was cut (README, run times). It was not run on 2
+       cores, where 139 run-minutes come to about 70 minutes.
    * - C1
      - vdd moves within 3.0 to 3.6 V after hold has ended. V1 follows the supply but Cb keeps
        the old level, so M9 and M10 are over- or under-driven for seconds.
@@ -252,7 +256,7 @@ change on the extracted core at all five corners unless a row names another run.
      - medium
      - Ripple at most 10 uV rms on out at gain 8, in a transient.
      - Row refresh_ripple (bench ripple, gain 8, refresh at 50 MHz).
-     - Open (listed in signoff/pending after four recorded attempts, design notes). The paired scheme gives 20.1 uV at tt and up to 44.2 uV at ff_cold on the extracted core, against 4.2 uV at tt on the schematic.
+     - Open (listed in signoff/pending after four recorded attempts, design notes). The paired scheme gives 20.2 uV at tt and up to 43.2 uV at ff_cold on the extracted core, against 4.2 uV at tt on the schematic.
    * - DR20
      - Each phase edge costs many time steps, so a clocked THD record runs for minutes to hours.
      - medium
@@ -260,7 +264,12 @@ change on the extracted core at all five corners unless a row names another run.
        1 kHz stretch row runs with the clock stopped in its sharing state, and its clocked
        record is the make target thd-clocked.
      - Bench thd (row thd_g4), make thd-clocked, run times in the README.
-     - Recorded. The clocked 5 kHz record takes 2.0 to 2.9 minutes a corner (design notes, clocked records); CI wall time in the README.
+     - Met. An edge cost about 125 accepted time points at the tolerances of every clocked
+       bench then, not 15 to 20, mostly in the level shifters' few-fF nodes under a charge
+       tolerance of 1e-19 C. At reltol 1e-3 and chgtol 1e-12 to 1e-14 it costs 13 to 30 (design
+       notes, simulation cost). Row thd_g4 runs with the refresh at 50 MHz at every corner and is
+       met, -111.4 dBc at tt and -92.3 dBc at ff_hot, at 2.0 to 3.6 minutes a corner in the
+       clean-clone CI run.
    * - DR21
      - A replica at another drain voltage and current density gives M9 and M10 unequal currents
        at V1 = rt, so Iq drifts after every hold.

@@ -92,3 +92,27 @@ def test_compare_fails_on_garbled_values(tmp_path):
         compare_runs.values(tmp_path)
     with pytest.raises(compare_runs.CompareError):
         compare_runs.values(tmp_path / "missing")
+
+
+def test_compare_zero_distance_unmoved_is_within(tmp_path):
+    bounds = {"rtl_bench": (None, 0, False)}
+    write_values(tmp_path / "old", [("rtl_bench", "tt", 0)])
+    write_values(tmp_path / "new", [("rtl_bench", "tt", 0)])
+    text, misses = compare_runs.compare(compare_runs.values(tmp_path / "old"),
+                                        compare_runs.values(tmp_path / "new"), bounds)
+    assert "| yes |" in text and misses == 0
+    write_values(tmp_path / "moved", [("rtl_bench", "tt", 1)])
+    _, misses = compare_runs.compare(compare_runs.values(tmp_path / "old"),
+                                     compare_runs.values(tmp_path / "moved"), bounds)
+    assert misses == 1
+
+
+def test_by_row_picks_the_largest_share_in_either_order(tmp_path):
+    rows_old = [("settle_g1", "tt", 0.5), ("settle_g1", "ss_hot", 0.6)]
+    for order in (rows_old, rows_old[::-1]):
+        folder = tmp_path / f"old{len(list(tmp_path.iterdir()))}"
+        write_values(folder, order)
+        write_values(folder / "new", [("settle_g1", "tt", 0.51), ("settle_g1", "ss_hot", 0.7)])
+        text = compare_runs.by_row(compare_runs.values(folder), compare_runs.values(folder / "new"), BOUNDS)
+        # 0.1 us against a tenth of 1.4 us at ss_hot, 0.01 against 0.15 at tt
+        assert "| settle_g1 | 2 of 2 | 0.71 | ss_hot | 0.6 | 0.7 |" in text

@@ -35,23 +35,23 @@ Every figure below comes from the sign-off run of this change (`signoff run sign
 | Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.03 MHz | 2.58 MHz, ss_hot | loop, extracted core |
 | Phase margin, gains 2, 4, 8 | at least 50 deg | 61.6 deg (gain 2, 125 pF) | 53.5 deg, ff_cold gain 2 | loop, extracted core |
 | Gain margin, gains 2, 4, 8 | at least 10 dB | 13.9 dB (gain 2, 125 pF) | 12.0 dB, ff_cold gain 2 | loop, extracted core |
-| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh stopped | at most -70 dBc | -113.6 dBc | -92.2 dBc, ff_hot | thd, extracted core |
-| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch) | at most -80 dBc | -132.9 dBc | -110.6 dBc, ff_hot | thd, extracted core |
+| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh running at 50 MHz | at most -70 dBc | -111.4 dBc | -92.3 dBc, ff_hot | thd, extracted core |
+| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch; `make thd-clocked` runs it clocked) | at most -80 dBc | -132.9 dBc | -110.6 dBc, ff_hot | thd, extracted core |
 | Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.0 dB | 81.3 dB, ss_hot | noise, extracted core |
-| Settling to 0.1 %, 0.8 to 1.8 V step, refresh running | at most 2 us | 0.50 us | 0.67 us, ss_hot | step, extracted core |
+| Settling to 0.1 %, 0.8 to 1.8 V step, refresh running | at most 2 us | 0.50 us | 0.68 us, ss_hot | step, extracted core |
 | Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.95 mV | (tt only) | offset, extracted core |
 | Supply current, 3.3 V, 27 C | at most 120 uA | 62.9 uA | (tt only) | idd, extracted core |
-| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0057 % | 0.090 %, ss_hot | transfer, extracted core |
-| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.013 % | (tt only) | sequence, logic in co-simulation, extracted core |
-| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.6 us, ss_hot | startup, logic in co-simulation, extracted core |
+| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0055 % | 0.091 %, ss_hot | transfer, extracted core |
+| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.012 % | (tt only) | sequence, logic in co-simulation, extracted core |
+| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.7 us, ff_hot | startup, logic in co-simulation, extracted core |
 | Gain error at DC, every gain, project row | at most 0.1 % | 0.0030 % | 0.064 %, ff_hot | dc_gain, extracted core |
-| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 0.84 % (falling) | 2.0 %, ss_hot falling | supply_step, extracted core |
-| The same with a 5 kHz sine on the input, project row | within 10 % | 0.73 % | 1.4 %, ss_hot | supply_step, extracted core |
-| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.005 % | 0.026 %, ss_hot | low_input_hold, extracted core |
-| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.04 % | 0.82 %, ss_cold | long_overload, extracted core |
-| Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.09 % | 0.11 %, ff_hot | ramp, logic in co-simulation, extracted core |
+| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 0.80 % (falling) | 1.9 %, ss_hot falling | supply_step, extracted core |
+| The same with a 5 kHz sine on the input, project row | within 10 % | 0.67 % | 1.3 %, ss_hot | supply_step, extracted core |
+| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.005 % | 0.023 %, ss_hot | low_input_hold, extracted core |
+| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.15 % | 0.71 %, ss_cold | long_overload, extracted core |
+| Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.088 % | 0.088 %, tt and ff_hot | ramp, logic in co-simulation, extracted core |
 | Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.6 us | 22.7 us at ss_cold, not met; listed | overload, extracted core |
-| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 20.1 uV, not met | 44.2 uV, ff_cold; listed | ripple, extracted core |
+| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 20.2 uV, not met | 43.2 uV, ff_cold; listed | ripple, extracted core |
 | THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot | thd_floor, ladder schematic alone |
 | Model THD against the transistors' THD, 5 kHz, 2 Vpp, gain 4, 100 pF | within 3 dB | 0.002 dB | 0.58 dB, ss_cold | model, model against extracted core |
 | Fitted gain-bandwidth of the model, gain 1, 100 pF, project row | at least 2.5 MHz | 4.25 MHz | 2.67 MHz, ss_hot | model, fitted to the extracted core |
@@ -132,6 +132,8 @@ Each of the two commands below first installs the Python packages of `requiremen
 make typical
 ```
 
+It runs the loop, thd, noise, step, offset, idd, transfer, overload, sequence and startup benches at tt side by side, one ngspice thread each, into `build/typical/`. From a fresh clone it took 3.4 minutes on 8 cores.
+
 Run the tests, which are the project's test command and what CI runs after building everything from source:
 
 ```
@@ -146,13 +148,34 @@ Timed on this 8-core machine:
 
 | Run | Time |
 |---|---|
-| one thd run at gain 4, 5 kHz, refresh running | 2.0 to 2.9 min a corner |
-| clocked THD of the stretch case, tt and ff_hot side by side (`make thd-clocked`) | 10.1 min |
-| one ramp run (1 ms, co-simulation) | 10 to 40 min a corner, the longest at ff_cold; the bench has 60 minutes |
-| Whole `signoff run signoff/cuedrive.toml` in the work tree, with the model, logic and fault runs | 70 min wall |
-| Whole `.ci/run` on a clean clone, builds, tests and sign-off | 74 min wall (4,415 s) |
+| `make typical` from a fresh clone, with its Python packages and builds, benches side by side | 3.4 min wall |
+| Whole `.ci/run` on a clean clone with an empty HOME, builds, tests and both sign-off runs | 24.5 min wall (1,467 s) |
+| `signoff run signoff/cuedrive.toml` within it: the driver's benches, then the planted faults | 20 min and 4 min |
+| Run-minutes of that sign-off run, every bench, corner, sample and fault added up | 139 |
+| Longest single run: ramp at ff_cold (1 ms with the logic in co-simulation) | 9.6 min |
+| One thd run at gain 4, 5 kHz, refresh running | 2.0 to 3.6 min a corner |
+| Clocked THD of the stretch case, tt and ff_hot side by side (`make thd-clocked`) | 10.1 min |
 
-The refresh makes every clocked transient costly (each phase edge takes a few hundred time steps), so CI takes over an hour on 8 cores, and the ramp bench at ff_cold runs longer than signoff's default 30 minutes for one run, so the ramp bench sets 60. It was not run on 2 cores.
+The run-minutes of each bench, from `python3 doc/run_cost.py` on the out folders of the last sign-off run before the cost was cut (`signoff run -j 5` beside other studies, 133 minutes of wall time) and of the clean-clone CI run of this change:
+
+| Bench | Run-minutes before | Run-minutes after | Longest run after |
+|---|---|---|---|
+| ramp | 179.2 | 31.7 | 9.6 min, ff_cold |
+| overload | 86.1 | 8.5 | 1.8 min |
+| long_overload | 78.2 | 9.7 | 1.1 min |
+| startup | 62.7, and two runs that ran out of 30 minutes | 19.3 | 5.6 min, ff_cold |
+| supply_step | 43.0 | 13.0 | 1.3 min |
+| model, and its planted fault | 34.7 | 13.9 | 1.6 min |
+| transfer | 24.6 | 4.6 | 1.0 min |
+| low_input_hold | 17.8 | 4.3 | 1.0 min |
+| ripple | 9.7 | 5.8 | 1.3 min |
+| sequence | 8.2 | 1.1 | 1.1 min |
+| thd (the 5 kHz row now with the refresh running) | 3.5 | 17.6 | 3.6 min, ss_cold |
+| step, idd | 5.5 | 2.6 | 0.5 min |
+| loop, loopfit, noise, offset, dc_gain, thd_floor, flow, rtl and the other two faults | 6.1 | 6.7 | 1.3 min, flow |
+| all | 559 | 139 | 9.6 min |
+
+A phase edge of the refresh cost about 125 time steps at the tolerances of every clocked bench then, mostly in the level shifters' few-fF nodes, and now about 15 to 30. The design notes (simulation cost) give the cause, each bench's options and records, and every row's figures before and after. Every bench sets `minutes` to about twice its longest run. At 139 run-minutes the sign-off run needs about 70 minutes on a 2-core machine, which was not tried.
 
 ## Layout of the project
 

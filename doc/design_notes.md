@@ -209,8 +209,10 @@ from the same run, averaged over whole refresh periods.
   stopped on a time step of 2.5e-20 s at the end of a refresh edge, each time at another edge
   with a tighter reltol, trapezoidal integration, a 5 ns maximum step or a shunt on every node.
   Ideal resistors in place of the rhigh gates did not cure it either. A current tolerance of
-  100 pA (abstol 1e-10, chgtol 1e-15) let the run finish, and every clocked bench now sets it.
-  Edges of 5 ns in the phase stand-in also let it finish.
+  100 pA (abstol 1e-10, chgtol 1e-15) let the run finish, and every clocked bench set it.
+  Edges of 5 ns in the phase stand-in also let it finish. The clocked benches keep abstol 1e-10
+  but now run with chgtol 1e-12 to 1e-14 (simulation cost, below), and none of their runs
+  stopped on a collapsed time step.
 - **Logic-side wire loads.** The phase pins had only the shifters' input gates and the bench's
   1 kOhm, a node of a few ps, and the transfer bench at ff_cold stopped on a collapsed time step
   there at the end of a refresh edge. 50 fF on each of the six shifter inputs, the estimated wire
@@ -235,7 +237,10 @@ from the same run, averaged over whole refresh periods.
   overload run at ff_cold stopped, at a share edge 0.4 us after the overdrive ended, with trouble
   at node inp. With steps of at most 5 ns the overload bench finishes there: 6.2 us at ff_cold,
   and 8.6 us at tt and 22.7 us at ss_cold as before (`signoff sim signoff/cuedrive.toml overload`
-  in a copy, extracted core, about 11 minutes a corner).
+  in a copy, extracted core, about 11 minutes a corner). With chgtol 1e-13 the overload, long-overload,
+  supply-step and low-input-hold benches now take steps of up to 50 ns and finish at every corner.
+  In a trial with 100 ns the long-overload run at ss_cold failed on a step into the output's slew,
+  and with chgtol 1e-12 the overload and long-overload runs at ss_cold stopped under overdrive.
 - **A grid point past the record.** The ramp bench's reference driver seemed to move by 10.16 mV
   on out and 0.8 % in current between refresh-period averages at every corner, so the ramp row gave
   no figure. 10.16 mV is 1.3 V in 128: the record ends a quarter clock past the clock grid, and
@@ -266,6 +271,176 @@ from the same run, averaged over whole refresh periods.
   so that row still runs with the refresh stopped; `make thd-clocked` runs it clocked, and
   `make thd-stopped` gives the 5 kHz row with the refresh stopped.
 
+## Simulation cost
+
+Every transient with the refresh running pays for each phase edge, so the sign-off run grew to
+74 minutes on 8 cores in the last clean-clone CI run, about 410 run-minutes. We measured where
+the steps go, then cut them bench by bench with solver options, step limits and records, keeping
+every row at every corner, every sample count and every planted fault.
+
+### What an edge costs
+
+- At reltol 1e-4 and chgtol 1e-15, the options of every clocked bench then, a phase edge took
+  about 125 accepted and 50 rejected time points (copies of the step bench's deck at tt, 3.2 us
+  with 21 edges, extracted core). Most of them fall within 10 ns of the edge.
+- ngspice bounds the truncation error of a charge by reltol times the larger of that charge and
+  chgtol. At 1e-19 C the level shifters' nodes of a few fF took steps of 12 to 30 ps while the
+  latch flipped. With the two phase shifters replaced by ideal ones in a copy of the deck, a
+  diagnostic only, the edge fell to 65 points, so the shifters' flip took about 60. The tanh
+  edge of the stand-in, the rhigh gate nets, the sharing of Cs and the loop's recovery took the
+  rest.
+- reltol 1e-3 with chgtol 1e-14 brought an edge to about 30 points (13 of them in the shifters),
+  and chgtol 1e-13 to about 15. trap in place of gear and a larger trtol saved far less.
+- Between edges the step limit sets the cost: 14 us at 5 ns is 2,800 points, half of the step
+  bench's points once the edges were cheap.
+- The co-simulated benches pay about three times as much for each point, since they carry a
+  second driver as the reference and the logic in Icarus, and the ramp bench's 1 ms record sets
+  most of its points by its step limit, which must stay below two clocks (d_cosim, below).
+
+### Options and records
+
+| Bench | Before | After | Record, clock |
+|---|---|---|---|
+| step, idd | reltol 1e-4, chgtol 1e-15, step at most 5 and 10 ns | reltol 1e-3, chgtol 1e-14, both 10 ns | as before |
+| ripple | reltol 1e-5, vntol 1e-8, chgtol 1e-14 | chgtol 1e-13 | from 12 us in place of 20 us, 50 MHz |
+| thd, 5 kHz row | refresh stopped, reltol 1e-4 | refresh at 50 MHz/32, reltol 1e-3, chgtol 1e-12 | 20 us and two periods in place of one period and four |
+| thd, 1 kHz stretch row | reltol 1e-4 | refresh stopped as before, reltol 1e-3, chgtol 1e-12 | as before |
+| overload, transfer | reltol 1e-4, chgtol 1e-15, 5 and 10 ns | reltol 1e-3, chgtol 1e-13, 50 and 10 ns, KLU | overload idles from 30.8 us in place of 50 us |
+| long_overload | chgtol 1e-15, 10 ns, a reference driver | chgtol 1e-13, 50 ns, KLU, its own idle current as the reference | overdrive from 30.48 us |
+| supply_step, low_input_hold | chgtol 1e-15, 10 ns | chgtol 1e-13, 50 ns | as before |
+| sequence, startup | reltol 1e-4, chgtol 1e-15 | reltol 1e-3, chgtol 1e-13 | as before |
+| ramp | reltol 1e-4, chgtol 1e-15, steps of 50 ns, logic delay 60 ns | reltol 1e-3, chgtol 1e-13, 70 ns, 75 ns | as before, 1 ms |
+| model | THD records of one period settling and four | a quarter period and two | as before |
+
+- **Shorter records.** Every shortened record starts from a state at least as settled as the one
+  it replaced and tests the same case. The overload and long-overload benches tie M10's gate at
+  the operating point to V1 - (rt - vbo), the voltage that the refresh leaves on Cb, through the
+  same 1e9 H fixture that tied it to vbo. Tied to vbo, Cb started hundreds of mV from its target
+  and the supply current near 15 times its settled value, which is why those benches waited; now
+  it starts within 0.7% and has less than 0.02% left where the idle reference is read. The
+  overload's idle stretch ends 30 refresh periods earlier than before, so that the overdrive meets
+  the refresh in the same phase: its recovery time moves by up to a period with that phase
+  (21.96, 22.84 and 22.32 us at ss_cold for other starts). The long overload's own idle current
+  gave a reference within 0.08% of the second driver's at tt and 0.02% at ss_cold. The THD record
+  holds 625 refresh periods in its two signal periods, so every refresh tone and alias falls on a
+  whole bin (refresh tones in the THD record, above). The ripple record's detrend takes out what
+  is left of Cb's settling 12 us in.
+- **Clocks.** The benches keep their clocks. The thd bench runs the 5 kHz row at 50 MHz, the
+  harder case at tt (-111.4 dBc against -113.4 dBc at 25 MHz).
+- **KLU.** KLU gives the same transient about 25% faster, but in the benches with a reference
+  driver it sent the operating point to a transient one and gave wrong starting states (supply
+  step at ss_hot, falling: 0.78% in place of 1.92%), so only overload, long_overload and transfer
+  use it.
+- **Start-up reference.** At reltol 1e-3 each edge's current spike is resolved by a few steps, so
+  the period averages of the settled reference driver scatter by 0.1 to 0.3%. The start-up
+  bench now judges the reference's drift by the trend of a line fitted to those averages, held to
+  the same 0.1% and 10 uV as the range was before.
+- **Logic outputs.** d_cosim keeps only the last output change within one step, so no step may
+  hold two clock edges that change an output. With 250 ns steps and a 300 ns output delay whole
+  refresh phases went missing after hold in the ramp bench, which now counts the precharges after
+  release and fails on a missing one.
+- **Logic-side wiring.** The start-up run at ss_cold stopped on a collapsed time step at a buffer
+  input with no capacitance. The co-simulated benches now put an estimated 10 fF of the logic's
+  wiring on each buffer input.
+
+### Runs and figures
+
+Before: `signoff run signoff/cuedrive.toml -j 5` of the last landed benches with ngspice's
+counters printed, on this machine while three other studies ran beside it (load about 9 on 8
+cores), 133 minutes of wall time. Its start-up runs at ss_cold and ff_cold ran out of the default
+30 minutes, so that run failed and its start-up total lacks them. After: the sign-off run of the
+clean-clone CI run of this change (`HOME=$(mktemp -d) bash .ci/run` in a fresh clone, 8 workers),
+24.5 minutes of wall time for the whole of .ci/run, 20 minutes for the driver's benches and 4 for
+the planted faults. Run-minutes are each run's wall minutes added up (`python3 doc/run_cost.py`
+on the run's out folder), and the points are ngspice's accepted time points of the bench's first
+tt run.
+
+| Bench | Run-minutes before | Longest before, min | Run-minutes after | Longest after, min | Accepted points at tt, before and after |
+|---|---|---|---|---|---|
+| ramp | 179.2 | 56.3 (ff_cold) | 31.7 | 9.6 (ff_cold) | 126,760 and 26,124 |
+| overload | 86.1 | 19.8 (ff_cold) | 8.5 | 1.8 (ff_cold) | 171,282 and 18,400 |
+| long_overload | 78.2 | 11.8 (ss_cold) | 9.7 | 1.1 (ff_hot) | 40,471 and 12,246 |
+| startup | 62.7, and two runs over 30 | over 30 (ss_cold, ff_cold) | 19.3 | 5.6 (ff_cold) | 85,984 and 12,284 |
+| supply_step | 43.0 | 3.7 (ff_cold) | 13.0 | 1.3 (ss_cold) | 13,151 and 3,449 |
+| model | 17.3 | 4.4 (ss_cold) | 6.9 | 1.6 (ff_cold) | |
+| model, fault low_tail_bias | 17.4 | 3.9 (ss_cold) | 7.0 | 1.6 (ff_cold) | |
+| transfer | 24.6 | 5.8 (ff_cold) | 4.6 | 1.0 (ss_cold) | 67,105 and 13,328 |
+| low_input_hold | 17.8 | 4.9 (ff_cold) | 4.3 | 1.0 (ff_cold) | 17,528 and 4,636 |
+| ripple | 9.7 | 2.3 (ss_cold) | 5.8 | 1.3 (ss_cold) | 28,554 and 11,133 |
+| sequence | 8.2 | 8.2 (tt) | 1.1 | 1.1 (tt) | 79,292 and 12,896 |
+| thd | 3.5 | 0.5 (ff_cold) | 17.6 | 3.6 (ss_cold) | 10,013 and 35,278 (5 kHz row) |
+| step | 4.3 | 1.0 (ss_cold) | 2.1 | 0.4 (ss_cold) | 14,098 and 4,252 |
+| idd | 1.2 | 1.2 (tt) | 0.5 | 0.5 (tt) | 20,036 and 6,543 |
+| loop, loopfit, noise, offset, dc_gain, thd_floor | 4.0 | 0.1 | 5.0 | 0.2 | |
+| flow, rtl, and the faults small_cc and no_stability_check | 2.1 | 1.4 (flow) | 1.7 | 1.3 (flow) | |
+| all | 559, and two runs over 30 | 56.3 | 139 | 9.6 | |
+
+Each row's figures, before and after, at every corner and load where the row runs
+(`python3 doc/compare_runs.py --by-row` on the two runs' out folders; the share is the move over
+a tenth of the figure's distance to its limit, below 1 for a move within that tenth):
+
+| Row | Points | Largest move, share of a tenth | Where | Before | After |
+|---|---|---|---|---|---|
+| dc_gain_error | 5 of 5 | 0.00 | ff_cold | 0.00320515 | 0.00320515 |
+| dr_g1 | 5 of 5 | 0.00 | ff_cold cload=100p gain=1 | 86.3449 | 86.3449 |
+| flow_hold_fast | 1 of 1 | 0.00 | tt | 0.1027 | 0.1027 |
+| flow_hold_slow | 1 of 1 | 0.00 | tt | 0.5235 | 0.5235 |
+| flow_routing | 1 of 1 | 0.00 | tt | 0 | 0 |
+| flow_setup_fast | 1 of 1 | 0.00 | tt | 15.2972 | 15.2972 |
+| flow_setup_slow | 1 of 1 | 0.00 | tt | 14.5868 | 14.5868 |
+| function | 5 of 5 | 0.78 | ss_hot | 0.0901933 | 0.0909625 |
+| function_sequence | 1 of 1 | 0.14 | tt | 0.0129373 | 0.0116928 |
+| gm_g1 | 10 of 10 | 0.00 | ff_cold cload=125p gain=1 | 18.0626 | 18.0626 |
+| gm_g248 | 30 of 30 | 0.00 | ff_cold cload=125p gain=2 | 11.9792 | 11.9792 |
+| idd | 1 of 1 | 0.01 | tt | 62.9258 | 62.8891 |
+| long_overload_idd | 10 of 10 | 0.13 | tt dir=1 | 0.0211369 | 0.148241 |
+| loop_pair_damping (stretch) | 15 of 15 | 0.00 | ff_cold cload=100p gain=1 | 0.8716 | 0.8716 |
+| low_input_hold_idd | 5 of 5 | 0.00 | ss_hot | 0.0263582 | 0.02271 |
+| model_gbw | 5 of 5 | 0.00 | ff_cold | 6.88696 | 6.88696 |
+| model_thd | 5 of 5 | 0.01 | ff_hot | 0.127 | 0.125 |
+| offset_sigma | 1 of 1 | 0.00 | tt, sigma of 30 samples | 1.95113 | 1.95113 |
+| overload_recovery | 5 of 5 | 0.46 | ff_cold | 6.22577 | 6.86026 |
+| pm_g1 | 10 of 10 | 0.00 | ff_cold cload=125p gain=1 | 53.1991 | 53.1991 |
+| pm_g248 | 30 of 30 | 0.00 | ff_cold cload=125p gain=2 | 53.5268 | 53.5268 |
+| ramp_idd | 5 of 5 | 0.04 | ff_cold | 0.0410504 | 0.00232828 |
+| refresh_ripple | 5 of 5 | 0.48 | ss_cold | 17.0556 | 17.3943 |
+| rtl_bench | 1 of 1 | 0.00 | tt | 0 | 0 |
+| rtl_reset | 1 of 1 | 0.00 | tt | 0 | 0 |
+| settle_g1 | 5 of 5 | 0.04 | ss_cold cload=100p gain=1 | 0.464 | 0.4696 |
+| startup | 0 of 5 | | | | |
+| supply_step_idd | 10 of 10 | 0.12 | ss_hot dir=1 | 1.46756 | 1.36473 |
+| supply_step_signal_idd | 5 of 5 | 0.12 | ss_hot vsig=1 | 1.42634 | 1.32636 |
+| thd_floor | 5 of 5 | 0.00 | ff_cold | -124.725 | -124.725 |
+| thd_g1_stretch (stretch) | 5 of 5 | 0.00 | ff_cold cload=100p fsig=1k gain=1 vpp=1 | -132.52 | -132.52 |
+| thd_g4 | 5 of 5 | 1.05 | ss_hot cload=100p fsig=5k gain=4 vpp=2 | -110.636 | -106.368 |
+| ugf | 5 of 5 | 0.00 | ff_cold cload=100p gain=1 | 6.27337 | 6.27337 |
+| ugf_stretch (stretch) | 5 of 5 | 0.00 | ff_cold cload=100p gain=1 | 6.27337 | 6.27337 |
+
+- **Every row moved less than a tenth of its distance but thd_g4,** whose case changed on purpose:
+  it ran with the refresh stopped before and runs with it running now. Against the same clocked
+  case at the old tolerances the figure moved by 0.11 dB at tt and 0.08 dB at ff_hot (the 1 ms
+  record at reltol 1e-4 and chgtol 1e-15, 54 and 51 minutes, `signoff sim mk/thd_clocked.toml`
+  on the commit before), against 4.4 and 2.2 dB allowed.
+- **Start-up** has no figures before at ss_cold and ff_cold, where those runs ran out of time. At
+  tt, ss_hot and ff_hot it gave 10.5772, 10.639 and 10.6323 us before and 10.5772, 10.639 and
+  10.6523 us after.
+- **The largest shares** are the transfer bench's gain error at ss_hot (0.0902 to 0.0910%, 0.78
+  of its tenth), the ripple at ss_cold (0.48) and the overload recovery at ff_cold (6.23 to
+  6.86 us, 0.46). The transfer figure depends on the step limit, because at gain 8 and ss_hot out
+  still moves by about 140 uV/us when each level is read, so that bench keeps steps of 10 ns.
+
+### A later start of the refresh
+
+The overload bench, the longest of the benches that use the stand-in, ran at ss_hot and ff_cold
+with the stand-in started a quarter and a half refresh period later (`signoff sim
+signoff/cuedrive.toml overload --corner ss_hot,ff_cold --at ref_start=160n,320n`): all four runs
+finished, with 15.16 and 15.12 us at ss_hot and 6.38 and 6.54 us at ff_cold. The supply-step
+bench did the same at a quarter and a half of its 1.28 us period: all 12 runs finished, with 1.29
+to 1.89% at ss_hot and 0.36 to 0.40% at ff_cold. The ramp, start-up and sequence benches take
+their phases from the logic itself. The stand-in first held its periodic phases before ref_start too, so a
+later start left Cs floating at the operating point and the step bench at tt failed its settling
+window with kicks of 2.5 mV. It now holds precharge until ref_start.
+
 ## Open items
 
 signoff/pending lists the rows and the parts of the plan that are not built yet, each with its
@@ -281,6 +456,6 @@ reason, and the sign-off run prints it after its verdict.
 - Clocked runs with the phase stand-in stopped on a collapsed time step when a step landed inside
   a refresh edge (simulator notes, steps onto an edge). With breakpoints ahead of every edge and
   a step limit in each clocked bench, every run of the sign-off run finishes; a new clocked bench
-  needs the same.
+  needs the same, and its step limit and charge tolerance are checked at ss_cold and ff_cold.
 
 The review cases and the run that covers each are in the design review table.
