@@ -273,8 +273,8 @@ from the same run, averaged over whole refresh periods.
 
 ## Simulation cost
 
-Every transient with the refresh running pays for each phase edge, so the sign-off run grew to
-74 minutes on 8 cores in the last clean-clone CI run, about 410 run-minutes. We measured where
+Every transient with the refresh running pays for each phase edge, so the clean-clone CI run
+grew to 74 minutes on 8 cores, with about 410 run-minutes in its sign-off run. We measured where
 the steps go, then cut them bench by bench with solver options, step limits and records, keeping
 every row at every corner, every sample count and every planted fault.
 
@@ -294,8 +294,9 @@ every row at every corner, every sample count and every planted fault.
 - Between edges the step limit sets the cost: 14 us at 5 ns is 2,800 points, half of the step
   bench's points once the edges were cheap.
 - The co-simulated benches pay about three times as much for each point, since they carry a
-  second driver as the reference and the logic in Icarus, and the ramp bench's 1 ms record sets
-  most of its points by its step limit, which must stay below two clocks (d_cosim, below).
+  second driver as the reference and the logic in Icarus. About half of the ramp bench's points
+  in its 1 ms record come from its step limit, which must stay below two clocks (logic outputs,
+  below).
 
 ### Options and records
 
