@@ -64,11 +64,15 @@ def write_values(folder, rows):
 BOUNDS = {"settle_g1": (None, 2.0, False), "ugf": (2.5, None, False), "ugf_stretch": (4.0, None, True)}
 
 
+def compare(folder, old_rows, new_rows, bounds=BOUNDS):
+    write_values(folder / "old", old_rows)
+    write_values(folder / "new", new_rows)
+    return compare_runs.compare(compare_runs.values(folder / "old"), compare_runs.values(folder / "new"), bounds)
+
+
 def test_compare_within_and_beyond_a_tenth(tmp_path):
-    write_values(tmp_path / "old", [("settle_g1", "tt", 0.5), ("ugf", "tt", 4.0)])
-    write_values(tmp_path / "new", [("settle_g1", "tt", 0.6), ("ugf", "tt", 3.8)])
-    text, misses = compare_runs.compare(compare_runs.values(tmp_path / "old"),
-                                        compare_runs.values(tmp_path / "new"), BOUNDS)
+    text, misses = compare(tmp_path, [("settle_g1", "tt", 0.5), ("ugf", "tt", 4.0)],
+                           [("settle_g1", "tt", 0.6), ("ugf", "tt", 3.8)])
     # 0.1 us against 0.15 us allowed; 0.2 MHz against 0.15 MHz allowed
     assert "| settle_g1 | tt | 0.5 | 0.6 | 0.1 | 0.15 | yes |" in text
     assert "| ugf | tt | 4 | 3.8 | 0.2 | 0.15 | no |" in text
@@ -76,10 +80,8 @@ def test_compare_within_and_beyond_a_tenth(tmp_path):
 
 
 def test_compare_counts_a_missing_figure_and_spares_stretch(tmp_path):
-    write_values(tmp_path / "old", [("settle_g1", "tt", 0.5), ("ugf_stretch", "tt", 4.05)])
-    write_values(tmp_path / "new", [("ugf_stretch", "tt", 3.9)])
-    text, misses = compare_runs.compare(compare_runs.values(tmp_path / "old"),
-                                        compare_runs.values(tmp_path / "new"), BOUNDS)
+    text, misses = compare(tmp_path, [("settle_g1", "tt", 0.5), ("ugf_stretch", "tt", 4.05)],
+                           [("ugf_stretch", "tt", 3.9)])
     assert "no figure" in text
     assert "| ugf_stretch | tt | 4.05 | 3.9 | 0.15 | 0.005 | no (stretch) |" in text
     assert misses == 1
@@ -96,14 +98,9 @@ def test_compare_fails_on_garbled_values(tmp_path):
 
 def test_compare_zero_distance_unmoved_is_within(tmp_path):
     bounds = {"rtl_bench": (None, 0, False)}
-    write_values(tmp_path / "old", [("rtl_bench", "tt", 0)])
-    write_values(tmp_path / "new", [("rtl_bench", "tt", 0)])
-    text, misses = compare_runs.compare(compare_runs.values(tmp_path / "old"),
-                                        compare_runs.values(tmp_path / "new"), bounds)
+    text, misses = compare(tmp_path / "still", [("rtl_bench", "tt", 0)], [("rtl_bench", "tt", 0)], bounds)
     assert "| yes |" in text and misses == 0
-    write_values(tmp_path / "moved", [("rtl_bench", "tt", 1)])
-    _, misses = compare_runs.compare(compare_runs.values(tmp_path / "old"),
-                                     compare_runs.values(tmp_path / "moved"), bounds)
+    _, misses = compare(tmp_path / "moved", [("rtl_bench", "tt", 0)], [("rtl_bench", "tt", 1)], bounds)
     assert misses == 1
 
 
