@@ -458,5 +458,11 @@ reason, and the sign-off run prints it after its verdict.
   a refresh edge (simulator notes, steps onto an edge). With breakpoints ahead of every edge and
   a step limit in each clocked bench, every run of the sign-off run finishes; a new clocked bench
   needs the same, and its step limit and charge tolerance are checked at ss_cold and ff_cold.
+- The supply-step bench's reference driver is still about 1% above its settled current at the
+  check 46 us into the run at tt, and the low-input-hold bench's about 0.18% at 62 us, so both
+  figures hold some of the reference's own settling from the operating point. Both stay far
+  inside their 10% rows. Starting the reference with Cb at the refresh target, as the overload
+  benches now do, would move the supply-step figures by about that 1%, more than a tenth of
+  their distance to the row, so it was left for a change of its own.
 
 The review cases and the run that covers each are in the design review table.
