@@ -69,9 +69,9 @@ XB4 sel4 b4 vddd 0 sg13g2_buf_2
 XB8 sel8 b8 vddd 0 sg13g2_buf_2
 XBSHARE phshare bshare vddd 0 sg13g2_buf_2
 XBPRE phpre bpre vddd 0 sg13g2_buf_2
-* The buffer inputs carry an estimated 10 fF of the logic's wiring. With only the buffer's gate behind
-* 100 Ohm, bshare was a node of well under a picosecond, and the start-up run at ss_cold stopped
-* there on a collapsed time step at a share edge.
+* The buffer inputs carry an estimated 10 fF of the logic's wiring. With only the buffer's
+* gate behind 100 Ohm, bshare was a node of well under a picosecond, and the start-up run at
+* ss_cold stopped there on a collapsed time step at a share edge.
 Cwb1 b1 0 10f
 Cwb2 b2 0 10f
 Cwb4 b4 0 10f
