@@ -248,8 +248,9 @@ from the same run, averaged over whole refresh periods.
   value, so the last period's averages lacked a quarter clock in 32. The bench now drops that
   point. A run of the ramp bench alone then gave 0.09 % at tt, 0.11 % at ff_hot and less at the
   slow corners (`signoff sim signoff/cuedrive.toml ramp`, extracted core); its ff_cold run ran out
-  of the bench's 30 minutes beside a mismatch run, so the bench now has 60. The clean-clone CI run
-  gives 0.041 % at ff_cold, after more than 33 minutes.
+  of the bench's 30 minutes beside a mismatch run, so the bench had 60. The clean-clone CI run
+  gave 0.041 % at ff_cold, after more than 33 minutes. Since the cost was cut the run takes 8 to
+  10 minutes at ff_cold and the bench has 15 (simulation cost).
 - **Release on the ramp's end.** At the 3.0 V corners vdd reaches 3.0 V as the ramp ends, and a
   reset release at that instant set two breakpoints a rounding error apart in the start-up and
   ramp benches. The release now comes 1 ns later.
@@ -333,9 +334,14 @@ every row at every corner, every sample count and every planted fault.
   step at ss_hot, falling: 0.78% in place of 1.92%), so only overload, long_overload and transfer
   use it.
 - **Start-up reference.** At reltol 1e-3 each edge's current spike is resolved by a few steps, so
-  the period averages of the settled reference driver scatter by 0.1 to 0.3%. The start-up
-  bench now judges the reference's drift by the trend of a line fitted to those averages, held to
-  the same 0.1% and 10 uV as the range was before.
+  the period averages of the settled reference driver scatter by 0.1 to 0.3% (106 nA at tt and
+  229 nA at ff_cold against the 63 and 86 nA of the check), and the run gave no figure. Tighter
+  tolerances scattered as much at random, short of reltol 1e-4. The start-up bench now judges the
+  reference's drift by the trend of a line fitted to those averages, held to the same 0.1% and
+  10 uV as the range was before; it reads 0.2 to 61 nA over the five corners. A real drift shows
+  in full in such a fit, but a wobble inside the stretch no longer fails it.
+- **trtol.** A trtol of 14 saved a fifth of the ramp's steps at ff_cold, but stopped the ramp at tt
+  and the start-up at ss_cold on collapsed time steps, so both keep 7.
 - **Logic outputs.** d_cosim keeps only the last output change within one step, so no step may
   hold two clock edges that change an output. With 250 ns steps and a 300 ns output delay whole
   refresh phases went missing after hold in the ramp bench, which now counts the precharges after
