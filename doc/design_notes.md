@@ -427,7 +427,9 @@ a tenth of the figure's distance to its limit, below 1 for a move within that te
   it ran with the refresh stopped before and runs with it running now. Against the same clocked
   case at the old tolerances the figure moved by 0.11 dB at tt and 0.08 dB at ff_hot (the 1 ms
   record at reltol 1e-4 and chgtol 1e-15, 54 and 51 minutes, `signoff sim mk/thd_clocked.toml`
-  on the commit before), against 4.4 and 2.2 dB allowed.
+  on the commit before), against 4.4 and 2.2 dB allowed. At ss_hot, where the refresh costs most
+  THD, a copy of the CI run's deck at reltol 1e-4 and chgtol 1e-15 over the same record gave
+  -106.23 dBc against the bench's -106.37 dBc (337,461 accepted points, 20 minutes).
 - **Start-up** has no figures before at ss_cold and ff_cold, where those runs ran out of time. At
   tt, ss_hot and ff_hot it gave 10.5772, 10.639 and 10.6323 us before and 10.5772, 10.639 and
   10.6523 us after.
