@@ -15,3 +15,20 @@ has no room for a comment line, so this note marks them as generated.
 | loop_real_pair | the same with zeta 1.5, which puts real poles at 4.58 and 31.4 MHz |
 | loop_truncated | the same as loop_pair, cut at 1 MHz, below the unity crossing |
 | loop_garbled | the same as loop_pair, with a text line in the data |
+
+# Extracted coupling cases
+
+The netlists in `couplings` are written by hand in Magic's extracted form, capacitors only, with
+every sensitive node of the core present.
+
+| File | Content |
+|---|---|
+| parallel.spice | parallel capacitors between the same nets, in either order and in two value forms, and a net named by Magic |
+| after.spice | the same core with rt's couplings changed, for the before and after table |
+| garbled.spice | a capacitor line with a fifth field |
+| garbled_value.spice | a capacitor line whose value is not a number |
+| split.spice | a capacitor line cut before its value |
+| stray_value.spice | a value on a line of its own |
+| no_capacitors.spice | device lines only |
+| no_rt.spice | rt renamed to rtc throughout |
+| rt_uncoupled.spice | rt on a device line and on no capacitor line |
