@@ -15,3 +15,12 @@ layout-png: $(LAYOUT_GDS)
 	$(PYTHON) -c "import sys, klayout.lay as lay; view = lay.LayoutView(); \
 	view.set_config('text-visible', 'false'); view.load_layout(sys.argv[1]); view.max_hier(); \
 	view.zoom_fit(); view.save_image(sys.argv[2], 760, 600)" $(LAYOUT_GDS) $(LAYOUT_PNG)
+
+# EXTRACTED COUPLINGS
+CORE_NETLIST := build/signoff/cuedrive_core/netlists/cuedrive_core.spice
+
+.PHONY: couplings
+
+# BEFORE=old.spice prints an older extraction beside the present one.
+couplings:
+	$(PYTHON) layout/couplings.py $(if $(BEFORE),--before $(BEFORE)) $(CORE_NETLIST)

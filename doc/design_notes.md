@@ -184,6 +184,104 @@ from the same run, averaged over whole refresh periods.
   settling implies. The model's fitted gain-bandwidth falls to 0.79 to 1.89 MHz, so the project row
   on the model bench holds the gain-bandwidth at 2.5 MHz instead.
 
+- **A compact core (open).** We drew the core again at 93.9 by 112.8 um (10,598 um2 against
+  16,736 um2). Cc and Cb lie in a band below the rows, over R1 and R2, with Cp1 under Cb. Cs stands
+  beside the refresh switches at the ends of their rows, and the gate resistors hang beside it.
+  Tracks that do not overlap along x share a slot. The drawing passed DRC, LVS, the rule bench and
+  its planted fault (core configuration). It did not meet the rows, so the signed-off core is still
+  the first drawing, and the compact one is kept on the branch wip-layout13. The three attempts were measured on the extracted core (ripple bench at five
+  corners, overload bench at ss_cold, loop bench at ff_hot):
+  1. First cut, with each switch's source on V1, rt, g10 or vbo, so that those nodes leave the row
+     on the side away from the gates: 155.5 uV at tt, 128 to 187 uV over the corners.
+  2. The plates of Cs on the lowest tracks of their channels, with a supply track above them, and
+     each switch's drain pin moved away from the next gate: 149.9 uV at tt.
+  3. The refresh devices lifted to the tops of their rows, so that their gate and drain stubs are
+     short, the clamp diodes moved to the far end of the top row, away from the refresh devices,
+     and the shield tracks run on to the gate resistors: 66.7 uV at tt, 57.8 to 78.9 uV over the
+     corners. The overload recovery at ss_cold came to 39.95 us, and the phase margin at gain 1,
+     125 pF, ff_hot to 51.4 deg against 50.5 deg.
+
+  What sets the kick is the difference of a node's couplings to the two nets of a complementary
+  pair (phshare and shareb, gsn and gsp, phpre and preb, gpn and gpp), not each coupling alone.
+  In the first drawing rt couples by 0.79 fF to phshare and 0.79 fF to gsp, and those largely
+  cancel. We deleted couplings from copies of the extracted netlist and ran the ripple deck at tt
+  in the same run folder. The first drawing's netlist there gives 20.2 uV.
+  - First cut: deleting the refresh nets' couplings to the plates gave 149.7 uV, to rt, V1, g10,
+    out and vbo 105.9 uV, and both 24.2 uV.
+  - Third cut: 54.1 uV, 54.2 uV and, with r1 and s8 as well, 35.5 uV.
+
+  So 35 uV of the third cut comes from something other than these couplings. Candidates not yet
+  tried are the switches' swapped drain and source, the plates' smaller capacitance (8.9 and
+  6.6 fF against 13.5 and 10.3 fF) and the gate nets' loads. The coupling table of both drawings
+  is below.
+
+## Extracted couplings
+
+`make couplings` lists the largest extracted couplings into the sensitive nodes, from the core
+configuration's extracted netlist (capacitance only, as Magic extracts it). The table below was
+printed by `layout/couplings.py --top 3 --before` with the first drawing's netlist (Before) and
+the third cut of the compact drawing (After), both from `signoff run signoff/cuedrive_core.toml`.
+
+| Node | Other net | Before (fF) | After (fF) |
+|---|---|---|---|
+| rt | ground (vss) | 3.459 | 1.977 |
+| rt | r1 | 3.733 | 1.213 |
+| rt | vdd | 1.846 | 3.567 |
+| rt | out | 0.119 | 2.850 |
+| rt | vbo | 0.281 | 2.091 |
+| rt | v1 | 1.305 | 0.994 |
+| v1 | ground (vss) | 17.403 | 16.639 |
+| v1 | vdd | 5.963 | 8.651 |
+| v1 | r1 | 6.838 | 4.673 |
+| v1 | g10 | 2.957 | 4.552 |
+| g10 | ground (vss) | 21.572 | 17.505 |
+| g10 | v1 | 2.957 | 4.552 |
+| g10 | out | 2.945 | 0.738 |
+| g10 | vbo | 2.329 | 2.242 |
+| g10 | pr1 | 0.732 | 1.576 |
+| out | ground (vss) | 10.480 | 8.761 |
+| out | v1 | 2.443 | 3.627 |
+| out | vdd | 3.238 | 3.110 |
+| out | g10 | 2.945 | 0.738 |
+| out | rt | 0.119 | 2.850 |
+| out | s8 | 2.545 | 2.622 |
+| vbo | ground (vss) | 7.424 | 6.743 |
+| vbo | g10 | 2.329 | 2.242 |
+| vbo | rt | 0.281 | 2.091 |
+| vbo | v1 | 2.089 | 0.635 |
+| vbo | pr2 | 0.905 | 2.010 |
+| vbo | pr3 | 0.923 | 0.752 |
+| csv | ground (vss) | 8.537 | 4.140 |
+| csv | csg | 2.199 | 1.272 |
+| csv | vdd | 1.567 | 1.701 |
+| csv | s8 | 0.711 | - |
+| csv | preb | 0.025 | 0.346 |
+| csg | ground (vss) | 6.307 | 4.109 |
+| csg | csv | 2.199 | 1.272 |
+| csg | s8 | 1.059 | - |
+| csg | out | 0.488 | - |
+| csg | gsn | 0.018 | 0.215 |
+| csg | gpn | 0.017 | 0.133 |
+| s8 | ground (vss) | 29.586 | 23.907 |
+| s8 | s7 | 1.373 | 3.373 |
+| s8 | out | 2.545 | 2.622 |
+| s8 | vbn | 1.710 | 1.765 |
+| s8 | f2 | 1.747 | 1.480 |
+
+The second table gives, for the same two netlists, each node's coupling to the first net of a
+complementary refresh pair less its coupling to the second, in fF (first drawing / compact
+drawing). It was computed from the same netlists by a one-off Python script that is not in the project.
+
+| Node | phshare - shareb | gsn - gsp | phpre - preb | gpn - gpp |
+|---|---|---|---|---|
+| rt | +0.75 / +0.06 | -0.79 / +0.00 | +0.03 / -0.01 | -0.00 / -0.02 |
+| v1 | +0.03 / -0.01 | -0.52 / -0.02 | +0.00 / -0.02 | -0.06 / +0.00 |
+| g10 | +0.01 / +0.01 | +0.37 / +0.02 | +0.00 / +0.00 | +0.02 / -0.03 |
+| out | +0.00 / +0.01 | +0.00 / +0.00 | +0.00 / +0.00 | -0.73 / +0.00 |
+| vbo | +0.02 / +0.00 | +0.50 / +0.00 | +0.00 / -0.01 | +0.50 / +0.02 |
+| csv | +0.01 / -0.00 | -0.02 / -0.19 | -0.00 / -0.19 | -0.02 / -0.08 |
+| csg | +0.00 / +0.04 | +0.02 / +0.22 | +0.00 / +0.03 | +0.02 / +0.13 |
+
 ## Simulator and co-simulation notes
 
 - **Clock counted twice.** An adc_bridge with in_low below in_high passes an unknown level between
