@@ -41,6 +41,7 @@ CHANNEL_MARGIN = 1.0
 CHANNEL_MIN = 4.0  # NBL.d between wells of different nets across a channel
 SPINE_PITCH = 0.8
 CAPACITOR_GAP = 3.6
+REFRESH_GAP = 3.0
 
 PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 
@@ -54,6 +55,12 @@ SPACED_NETS = {"v1", "g10", "gsn", "gsp", "gpn", "gpp"}
 # channel the refresh nets take the lowest tracks, each pair's together, and those nodes the highest.
 REFRESH_ORDER = ["gsn", "phshare", "shareb", "gsp", "gpn", "phpre", "preb", "gpp"]
 QUIET_NETS = {"v1", "g10", "csv", "csg"}
+
+# Over the refresh devices a supply track runs between the refresh nets and the plates of Cs.
+SHIELD_NETS = {"vss", "vdd"}
+
+# Band capacitors' tabs, from each capacitor's left edge, near the pins of their nets
+BAND_TABS = {("CC1", "s8"): 22.0, ("CC1", "out"): 36.0, ("CB", "v1"): 4.0, ("CB", "g10"): 16.0}
 
 
 # DEVICES
@@ -69,6 +76,7 @@ class Mos:
     g: str
     s: str
     tap: bool = False  # own well, tied to the source
+    space: float = 0.0  # extra room before the device
 
     @property
     def pcell(self):
@@ -99,8 +107,9 @@ def input_pair():
     return [edge] + [units[letter] for letter in "ABBAABBA"] + [edge]
 
 
-# Each refresh switch's drain to V1 or g10 sits beside a quiet gate, never beside the gate of the
-# other pair, whose edges would otherwise couple straight into V1 or g10.
+# The refresh devices close each of the two rows that hold them, beyond a gap, with the inverters
+# nearer the amplifier and the switches at the end beside Cs. Each switch has its source on V1, rt,
+# g10 or vbo, so that those nodes leave the row on the side away from the gates and plates.
 ROWS = [
     Row("n", [
         dummy("n", 6, 1, "vss"),
@@ -109,14 +118,14 @@ ROWS = [
         dummy("n", 6, 1, "vss"),
         Mos("M5", "n", 8, 1, 2, "x3", "vbnc", "f1"),
         Mos("M6", "n", 8, 1, 2, "v1", "vbnc", "f2"),
-        Mos("M10", "n", 16, 0.5, 4, "out", "g10", "vss"),
-        Mos("MCN", "n", 4, 0.5, 1, "r1", "vbo", "vss"),
         Mos("MTC", "n", 1, 0.5, 1, "rt", "rt", "rtc"),
-        Mos("SBO", "n", 0.3, 0.45, 1, "vbo", "gpn", "csg"),
-        Mos("SG10", "n", 0.3, 0.45, 1, "g10", "gsn", "csg"),
         Mos("MT10", "n", 1, 0.5, 1, "rtc", "vbo", "vss"),
-        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss"),
+        Mos("MCN", "n", 4, 0.5, 1, "r1", "vbo", "vss"),
+        Mos("M10", "n", 16, 0.5, 4, "out", "g10", "vss"),
+        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss", space=REFRESH_GAP),
         Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss"),
+        Mos("SBO", "n", 0.3, 0.45, 1, "csg", "gpn", "vbo"),
+        Mos("SG10", "n", 0.3, 0.45, 1, "csg", "gsn", "g10"),
     ], tie="vss"),
     Row("p", input_pair(), tie="tail"),
     Row("p", [
@@ -127,13 +136,13 @@ ROWS = [
         Mos("M3C", "p", 8, 1, 2, "x3", "vbpc", "m3"),
         Mos("M4C", "p", 8, 1, 2, "v1", "vbpc", "m4"),
         Mos("M0", "p", 5, 2, 1, "tail", "vbp", "vdd"),
-        Mos("M9", "p", 35, 0.5, 7, "out", "v1", "vdd"),
-        Mos("M9R", "p", 5, 0.5, 1, "r1", "r1", "vdd"),
-        Mos("SRT", "p", 0.3, 0.55, 1, "rt", "gpp", "csv"),
-        Mos("SV1", "p", 0.3, 0.55, 1, "v1", "gsp", "csv"),
         Mos("MT9", "p", 3, 0.5, 1, "rt", "rt", "vdd"),
-        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd"),
+        Mos("M9R", "p", 5, 0.5, 1, "r1", "r1", "vdd"),
+        Mos("M9", "p", 35, 0.5, 7, "out", "v1", "vdd"),
+        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd", space=REFRESH_GAP),
         Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd"),
+        Mos("SRT", "p", 0.3, 0.55, 1, "csv", "gpp", "rt"),
+        Mos("SV1", "p", 0.3, 0.55, 1, "csv", "gsp", "v1"),
     ], tie="vdd"),
     Row("p", [
         Mos("MR1", "p", 0.5, 2, 1, "g10", "g10", "pr1", tap=True),
@@ -147,28 +156,32 @@ ROWS = [
     ], gap=WELL_GAP),
 ]
 
-CAPACITORS = [  # name, top plate, bottom plate, side in um, in the column from its bottom or above the rows
-    ("CS", "csg", "csv", 14, "column"),
-    ("CC1", "out", "s8", 40, "column"),
-    ("CB", "v1", "g10", 30, "column"),
-    ("CP1", "vdd", "v1", 10, "rows"),
+# Cc and Cb lie in a band below the rows, over R1 and R2, with Cp1 under Cb. Cs stands beside the
+# refresh switches. Name, top plate, bottom plate, side in um, and place.
+CAPACITORS = [
+    ("CC1", "out", "s8", 40, "band"),
+    ("CB", "v1", "g10", 30, "band"),
+    ("CP1", "vdd", "v1", 10, "under_cb"),
+    ("CS", "csg", "csv", 14, "refresh"),
 ]
+TAB_ROOM = 2.6  # from a band capacitor's top edge to the rows' first channel
 
 RESISTOR_WIDTH = 1
 RESISTOR_LENGTH = 76
 RESISTOR_PITCH = 2.4
+RESISTOR_STAGGER = 0.8  # each strip's heads clear the stub of the strip below
 RESISTOR_CELL = f"rppd_w{RESISTOR_WIDTH}_l{RESISTOR_LENGTH}"
-RESISTORS = [("dummy", None), ("R1", "s7"), ("R2", "s8"), ("dummy", None)]  # lower head's net
+RESISTORS = [("dummy", None), ("R1", "s7"), ("R2", "s8"), ("dummy", None)]  # left head's net
 
-# Refresh gate resistors right of the rows. Each is two rhigh legs joined at their far ends, so both
-# heads lie in the channel that takes its switch's gate, and the gate net needs no spine beside other
-# refresh lines. Name, driven head, gate head and channel.
+# Refresh gate resistors right of Cs, hanging from the channel of their switch's gate. Each is two
+# rhigh legs joined at their far ends, so both heads lie in that channel and the gate net needs no
+# spine. Name, driven head, gate head and channel.
 GATE_RESISTOR_WIDTH = 0.5
 GATE_RESISTOR_LENGTH = 50  # each leg
 GATE_RESISTOR_CELL = f"rhigh_w{GATE_RESISTOR_WIDTH:g}_l{GATE_RESISTOR_LENGTH}".replace(".", "p")
 GATE_RESISTORS = [("RSN", "phshare", "gsn", 1), ("RPN", "phpre", "gpn", 1),
                   ("RSP", "shareb", "gsp", 3), ("RPP", "preb", "gpp", 3)]
-GATE_RESISTOR_PITCH = 2.4
+GATE_RESISTOR_PITCH = 1.4
 
 VIAS = {  # bottom, top, vias a side
     "viag2": ("GatPoly", "Metal2", 1),
@@ -193,10 +206,22 @@ def row_length(row):
     """Length of a row's tap strip, from the PCells' pitch: one finger takes l + 0.38 um."""
     width = 0.0
     for device in row.devices:
-        width += device.ng * (device.l + 0.38) + 0.30 + row.gap
+        width += device.space + device.ng * (device.l + 0.38) + 0.30 + row.gap
         if device.tap:
             width += TAP_GAP + 1.0
     return width - row.gap + 1.6
+
+
+def device_spans(row):
+    """(device, left, right) of each device along its row."""
+    spans = []
+    x = 0.0
+    for device in row.devices:
+        x += device.space
+        width = device.ng * (device.l + 0.38) + 0.30 + (TAP_GAP + 1.0 if device.tap else 0.0)
+        spans.append((device, x, x + width))
+        x += width + row.gap
+    return spans
 
 
 def kit_cells():
@@ -353,6 +378,7 @@ def draw_row(drawing, row, y):
     heights = []
     oxide = []
     for device in row.devices:
+        x += device.space
         width, height = draw_mos(drawing, device, x, y, row.pins)
         layer = THICKGATEOX if row.kind == "n" else NWELL
         oxide += [(x + b[0], y + b[1], x + b[2], y + b[3]) for b in boxes(drawing.kit[device.cell], layer)]
@@ -386,36 +412,57 @@ def draw_row(drawing, row, y):
 
 def track_rank(net):
     refresh = REFRESH_ORDER.index(net) if net in REFRESH_ORDER else len(REFRESH_ORDER)
-    return refresh, net in QUIET_NETS, net
+    return refresh, net not in SHIELD_NETS, net in QUIET_NETS, net
 
 
-def slots(pins):
+def spans_of(channels, spines, reach):
+    """Each track's extent along x, as {(channel, net): (left, right)}."""
+    spans = {}
+    for index, (_, pins) in enumerate(channels):
+        for net, x, _, _ in pins:
+            spans.setdefault((index, net), []).append(x)
+    for (index, net), xs in spans.items():
+        if net in spines:
+            xs.append(spines[net])
+        xs += reach.get((index, net), [])
+        xs.append(min(xs) + 0.6)  # Mn.d
+    return {key: (min(xs) - 0.15, max(xs) + 0.15) for key, xs in spans.items()}
+
+
+def slots(spans):
+    """A slot for each net of one channel, {net: (left, right)}, lowest first in rank order.
+
+    Tracks that do not overlap along x share a slot, and a spaced net keeps the slots beside it
+    free over its extent.
+    """
+    def overlap(a, b, clearance):
+        return a[0] < b[1] + clearance and b[0] < a[1] + clearance
+
     order = {}
-    slot = 0
-    for net in sorted({pin[0] for pin in pins}, key=track_rank):
-        if net in SPACED_NETS and slot:
+    for net in sorted(spans, key=track_rank):
+        slot = 0
+        while True:
+            clash = False
+            for other, other_slot in order.items():
+                spaced = net in SPACED_NETS or other in SPACED_NETS
+                if other_slot == slot and overlap(spans[net], spans[other], 0.8):
+                    clash = True
+                elif spaced and abs(other_slot - slot) == 1 and overlap(spans[net], spans[other], 0.4):
+                    clash = True
+            if not clash:
+                break
             slot += 1
         order[net] = slot
-        slot += 2 if net in SPACED_NETS else 1
-    return order, slot
+    return order, max(order.values(), default=-1) + 1
 
 
-def channel_height(pins):
-    _, count = slots(pins)
+def channel_height(count):
     return max(CHANNEL_MIN, 2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH)
 
 
-def track_layout(channels):
-    """The height of each net's track in each channel, as {(channel, net): y}."""
-    tracks = {}
-    for index, (bottom, pins) in enumerate(channels):
-        for net, slot in slots(pins)[0].items():
-            tracks[(index, net)] = bottom + CHANNEL_MARGIN + slot * TRACK_PITCH
-    return tracks
-
-
-def place_spines(channels, tracks, left, right):
-    """A Metal5 spine for each net with tracks in two channels or more, near the net's pins.
+def place_spines(channels, tracks, span):
+    """A Metal5 spine for each net with tracks in two channels or more, near the net's pins and
+    within span(net).
 
     A spine's via stack leaves a Metal4 pad on each track, so the spine keeps clear of every
     Metal4 stub in those channels, and of the other spines.
@@ -430,10 +477,12 @@ def place_spines(channels, tracks, left, right):
         if len(nets[net]) < 2:
             continue
         xs = sorted(pin[1] for index in nets[net] for pin in channels[index][1] if pin[0] == net)
-        for step in range(int((right - left) / 0.05)):
-            x = xs[len(xs) // 2] + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1)
-            if (left <= x <= right
-                    and all(abs(x - other) >= SPINE_PITCH for other in spines.values())
+        left, right = span(net)
+        middle = min(max(xs[len(xs) // 2], left), right)
+        candidates = sorted((round(left + 0.1 * step, 2) for step in range(int((right - left) / 0.1) + 1)),
+                            key=lambda x: abs(x - middle))
+        for x in candidates:
+            if (all(abs(x - other) >= SPINE_PITCH for other in spines.values())
                     and all(abs(x - stub) >= 0.7 for index in nets[net] for stub in stubs[index])):
                 spines[net] = x
                 break
@@ -471,63 +520,90 @@ def draw_channels(drawing, channels, tracks, spines, reach):
 
 # CAPACITORS AND RESISTORS
 
-def draw_capacitor(drawing, side, x, y, top_net, bottom_net, facing):
-    """A MIM with its plate tabs on the left (facing -1) or right (1); returns the plates' wire ends."""
+def place_capacitor(drawing, name, x, y):
+    side = next(item[3] for item in CAPACITORS if item[0] == name)
     drawing.place(f"cmim_{side}", x, y)
-    edge = x if facing < 0 else x + side
-
-    # Bottom plate: Metal5 tab, down to Metal4
-    drawing.rect(METAL5, edge, y - 0.6, edge + 3.0 * facing, y + 1.8)
-    drawing.via("via45", edge + 2.2 * facing, y + 0.6, bottom_net)
-
-    # Top plate: TopMetal1 tab, clear of the bottom plate
-    drawing.rect(TOPMETAL1, edge - 2.0 * facing, y + side - 2.0, edge + 6.0 * facing, y + side)
-    drawing.via("via4t", edge + 5.0 * facing, y + side - 1.0, top_net)
-    return [(bottom_net, edge + 2.2 * facing, y + 0.6), (top_net, edge + 5.0 * facing, y + side - 1.0)]
+    return side
 
 
-def capacitor_places(block_right, block_top, column_x, column_y):
-    """Each capacitor's corner and the side its tabs face."""
-    places = []
-    for _, _, _, side, where in CAPACITORS:
-        if where == "column":
-            places.append((column_x, column_y, -1))
-            column_y += side + CAPACITOR_GAP
-        else:
-            places.append((block_right - side - 6.5, block_top + 1.5, 1))
-    return places
+def bottom_tab(drawing, x, edge, net, direction):
+    """Metal5 tab of the bottom plate beyond the plate's edge at edge, up or down; returns its via."""
+    sign = 1 if direction == "up" else -1
+    drawing.rect(METAL5, x - 0.6, edge - 0.6 * sign, x + 0.6, edge + 2.0 * sign)
+    drawing.via("via45", x, edge + 1.5 * sign, net)
+    return x, edge + 1.5 * sign
 
 
-def exits_of(ends, tracks):
-    """The track by which each capacitor net leaves the rows, the one nearest its plates."""
-    exits = {}
-    for net, heights in ends.items():
-        mean = sum(heights) / len(heights)
-        channel = min((index for index, other in tracks if other == net),
-                      key=lambda index: abs(tracks[(index, net)] - mean))
-        exits[net] = (channel, tracks[(channel, net)])
-    return exits
+def top_tab(drawing, x, edge, net, direction):
+    """TopMetal1 tab of the top plate from 2 um inside the edge at edge to 2.7 um beyond it."""
+    sign = 1 if direction == "up" else -1
+    drawing.rect(TOPMETAL1, x - 1.0, edge - 2.0 * sign, x + 1.0, edge + 2.7 * sign)
+    drawing.via("via4t", x, edge + 1.8 * sign, net)
+    return x, edge + 1.8 * sign
+
+
+def draw_band(drawing, top, tabs):
+    """Cc and Cb with their tops at top and their tabs up, Cp1 under Cb with its tabs on the right.
+
+    tabs gives the x of each plate's tab; returns the pins below the first channel, on Metal2.
+    """
+    pins = []
+    x = 0.0
+    for name, top_net, bottom_net, _, where in CAPACITORS:
+        if where != "band":
+            continue
+        side = next(item[3] for item in CAPACITORS if item[0] == name)
+        place_capacitor(drawing, name, x, top - side)
+        for net, tab in ((bottom_net, bottom_tab), (top_net, top_tab)):
+            tab_x, tab_y = tab(drawing, x + tabs[(name, net)], top, net, "up")
+            drawing.via("via24", tab_x, tab_y, net)
+            pins.append((net, tab_x, tab_y, "up"))
+        if name == "CB":
+            cb_x, cb_side = x, side
+        x += side + CAPACITOR_GAP
+
+    # Cp1 right-aligned under Cb; its plates rise on Metal2 lines past Cb's edge
+    name, top_net, bottom_net, side, _ = next(item for item in CAPACITORS if item[4] == "under_cb")
+    cp_x = cb_x + cb_side - side
+    cp_y = top - cb_side - CAPACITOR_GAP - side
+    place_capacitor(drawing, name, cp_x, cp_y)
+    edge = cp_x + side
+    drawing.rect(METAL5, edge, cp_y - 0.6, edge + 2.0, cp_y + 1.8)
+    drawing.via("via45", edge + 1.5, cp_y + 0.6, bottom_net)
+    drawing.rect(TOPMETAL1, edge - 2.0, cp_y + side - 2.0, edge + 3.3, cp_y + side)
+    drawing.via("via4t", edge + 2.4, cp_y + side - 1.0, top_net)
+    for net, line_x, line_y in ((bottom_net, edge + 1.5, cp_y + 0.6), (top_net, edge + 2.4, cp_y + side - 1.0)):
+        drawing.via("via24", line_x, line_y, net)
+        pin_y = top + 1.8
+        drawing.rect(METAL2, line_x - STUB_WIDTH / 2, line_y, line_x + STUB_WIDTH / 2, pin_y, net)
+        pins.append((net, line_x, pin_y, "up"))
+    return pins, cp_y - 0.6
 
 
 def draw_resistors(drawing, x, y):
-    """R1 and R2 between dummies, with the vss ends on top; returns the lower heads."""
-    heads = []
-    top = y + RESISTOR_LENGTH
-    for index, (_, net) in enumerate(RESISTORS):
-        left = x + index * RESISTOR_PITCH
-        drawing.place(RESISTOR_CELL, left, y)
+    """R1 and R2 between dummies as strips along x from x, the lowest at y; returns their head pins.
 
-        # A dummy's lower head goes to vss along its outer side
-        if net is None:
-            net = "vss"
-            side = left - 0.6 if index == 0 else left + RESISTOR_WIDTH + 0.3
-            drawing.rect(METAL1, side, y - 0.43, side + 0.3, top + 0.43, net)
-            drawing.rect(METAL1, min(side, left + 0.02), y - 0.43, max(side + 0.3, left + 0.98), y - 0.13, net)
-        drawing.via("via12", left + RESISTOR_WIDTH / 2, y - 0.28, net)
-        heads.append((net, left + RESISTOR_WIDTH / 2, y - 0.28))
-    drawing.rect(METAL1, x - 0.6, top + 0.13, x + (len(RESISTORS) - 1) * RESISTOR_PITCH + RESISTOR_WIDTH + 0.6,
-                 top + 0.43, "vss")
-    return heads
+    The right heads join on a Metal1 bar to vss, and each left head rises on its own Metal2 stub.
+    """
+    pins = []
+    bar_x = x + (len(RESISTORS) - 1) * RESISTOR_STAGGER + RESISTOR_LENGTH + 0.9
+    for index, (_, net) in enumerate(RESISTORS):
+        left = x + index * RESISTOR_STAGGER
+        strip = y + index * RESISTOR_PITCH
+        drawing.top.add(gdstk.Reference(drawing.kit[RESISTOR_CELL], (left, strip + RESISTOR_WIDTH),
+                                        rotation=-1.5707963267948966))
+        if RESISTOR_CELL not in drawing.used:
+            drawing.library.add(drawing.kit[RESISTOR_CELL])
+            drawing.used.add(RESISTOR_CELL)
+        middle = strip + RESISTOR_WIDTH / 2
+        drawing.via("via12", left - 0.28, middle, net or "vss", along="x")
+        pins.append((net or "vss", left - 0.28, middle, "up"))
+        drawing.rect(METAL1, left + RESISTOR_LENGTH + 0.13, middle - 0.15, bar_x + 0.3, middle + 0.15, "vss")
+    drawing.rect(METAL1, bar_x, y + RESISTOR_WIDTH / 2 - 0.15, bar_x + 0.3,
+                 y + (len(RESISTORS) - 1) * RESISTOR_PITCH + RESISTOR_WIDTH / 2 + 0.15, "vss")
+    drawing.via("via12", bar_x + 0.15, y + RESISTOR_WIDTH / 2, "vss")
+    pins.append(("vss", bar_x + 0.15, y + RESISTOR_WIDTH / 2, "up"))
+    return pins
 
 
 def gate_resistor_legs(x):
@@ -542,7 +618,7 @@ def gate_resistor_legs(x):
 
 
 def gate_resistor_heads(x, channel, bottom):
-    """Pins of the near heads of the resistors whose heads lie in this channel."""
+    """Pins of the heads of the resistors that hang from this channel."""
     pins = []
     for _, left, driven, gate, other in gate_resistor_legs(x):
         if other == channel:
@@ -552,15 +628,16 @@ def gate_resistor_heads(x, channel, bottom):
 
 
 def draw_gate_resistors(drawing, x, channels):
+    """Each pair of legs hangs from its channel, heads up, joined at the lower end."""
     for name, left, driven, gate, channel in gate_resistor_legs(x):
-        bottom = channels[channel][0]
-        far = bottom + GATE_RESISTOR_LENGTH + 0.28
-        middle = name.lower()
+        head = channels[channel][0] - 0.28
+        cell_y = head - GATE_RESISTOR_LENGTH - 0.28
+        far = cell_y - 0.28
         for leg, net in ((left, driven), (left + GATE_RESISTOR_PITCH, gate)):
-            drawing.place(GATE_RESISTOR_CELL, leg, bottom)
-            drawing.via("via12", leg + GATE_RESISTOR_WIDTH / 2, bottom - 0.28, net)
+            drawing.place(GATE_RESISTOR_CELL, leg, cell_y)
+            drawing.via("via12", leg + GATE_RESISTOR_WIDTH / 2, head, net)
         drawing.rect(METAL1, left + 0.02, far - 0.13, left + GATE_RESISTOR_PITCH + GATE_RESISTOR_WIDTH - 0.02,
-                     far + 0.13, middle)
+                     far + 0.13, name.lower())
 
 
 # TOP LEVEL
@@ -571,71 +648,90 @@ def build(kit_path, out_path):
     library = gdstk.Library("cuedrive_core", unit=1e-6, precision=1e-9)
     drawing = Drawing(library, kit)
 
-    # Rows, each above the channel that takes its sources. The gate resistors' heads join the
-    # channels of their switches' gates.
-    block_right = max(row_length(row) for row in ROWS) - 0.6
-    gate_x = block_right + 2.0
-    y = 0.0
-    channels = []  # (bottom, pins)
-    below = []
+    # Sizes of the rows, and the places beside them
+    shapes = []
     for row in ROWS:
-        bottom, top, _ = draw_row(Drawing(gdstk.Library(), kit), row, 0.0)
-        down = [pin for pin in row.pins if pin[3] == "down"]
+        shapes.append(draw_row(Drawing(gdstk.Library(), kit), row, 0.0))
+    main_right, refresh_left = 0.0, None
+    for row in ROWS:
+        refreshing = False
+        for device, left, right in device_spans(row):
+            refreshing = refreshing or device.space > 0
+            if refreshing:
+                refresh_left = left - 0.3 if refresh_left is None else min(refresh_left, left - 0.3)
+            else:
+                main_right = max(main_right, right)
+    block_right = max(row_length(row) for row in ROWS) - 0.6
+    cs_name, cs_top_net, cs_bottom_net, cs_side, _ = next(item for item in CAPACITORS if item[4] == "refresh")
+    cs_x = max(row_length(row) for row in ROWS[1:3]) - 0.6 + 2.0
+    cs_tab_x = cs_x + 1.5
+    band_right = sum(item[3] + CAPACITOR_GAP for item in CAPACITORS if item[4] == "band") - CAPACITOR_GAP
+    gate_x = max(cs_x + cs_side + 2.5, band_right + 4.6)
+
+    # Band below the rows, R1 and R2 under its capacitors
+    band_top = -TAB_ROOM
+    band_pins, band_bottom = draw_band(drawing, band_top, BAND_TABS)
+    resistor_pins = draw_resistors(drawing, -2.6, band_bottom + 0.5)
+
+    # Pins of each channel along x. The gate resistors' heads and Cs's tabs join the channels of
+    # the switches' gates and plates.
+    channels = []
+    below = band_pins + resistor_pins
+    for index, row in enumerate(ROWS):
+        extra = gate_resistor_heads(gate_x, index, 0.0)
+        if index == 1:
+            extra.append((cs_top_net, cs_tab_x, 0.0, "down"))
+        if index == 3:
+            extra.append((cs_bottom_net, cs_tab_x, 0.0, "up"))
+        channels.append([0.0, below + extra + [pin for pin in row.pins if pin[3] == "down"]])
+        below = [pin for pin in row.pins if pin[3] == "up"]
+    channels.append([0.0, below])
+
+    # Spines of the refresh nets stay over the refresh devices, the others over the amplifier. Over
+    # the refresh devices a supply track runs between the refresh nets and the plates.
+    refresh_nets = set(REFRESH_ORDER)
+    tracked = {(index, pin[0]): True for index, (_, pins) in enumerate(channels) for pin in pins}
+    spines = place_spines(channels, tracked, lambda net: (refresh_left, cs_x - 1.0) if net in refresh_nets
+                          else (0.0, main_right))
+    reach = {}
+    for index, net in ((1, "vss"), (3, "vdd")):
+        if (index, net) in tracked:
+            reach.setdefault((index, net), []).extend([refresh_left, cs_tab_x + 1.0])
+    spans = spans_of(channels, spines, reach)
+    order = [slots({net: span for (index, net), span in spans.items() if index == channel})
+             for channel in range(len(channels))]
+
+    # Rows, each above the channel that takes its sources
+    y = 0.0
+    final = []
+    below = band_pins + resistor_pins
+    for index, (row, (bottom, top, _)) in enumerate(zip(ROWS, shapes)):
         channel_bottom = y
-        below += gate_resistor_heads(gate_x, len(channels), channel_bottom)
-        y += channel_height(below + down) - bottom
+        y += channel_height(order[index][1]) - bottom
         draw_row(drawing, row, y)
-        channels.append((channel_bottom, below + [pin for pin in row.pins if pin[3] == "down"]))
+        extra = gate_resistor_heads(gate_x, index, channel_bottom)
+        final.append([channel_bottom, below + extra + [pin for pin in row.pins if pin[3] == "down"]])
         below = [pin for pin in row.pins if pin[3] == "up"]
         y += top
-    channels.append((y, below + gate_resistor_heads(gate_x, len(channels), y)))
-    tracks = track_layout(channels)
-    spines = place_spines(channels, tracks, 0.0, block_right)
-    reach = {}
+    final.append([y, below])
+    channels = final
+    tracks = {(index, net): channels[index][0] + CHANNEL_MARGIN + slot * TRACK_PITCH
+              for index, (found, _) in enumerate(order) for net, slot in found.items()}
 
-    # Resistors left of the rows, their lower heads on the tracks of the sinks' channel
-    sinks = min(index for index, net in tracks if net == "s7")
-    resistor_x = -4.0 - (len(RESISTORS) - 1) * RESISTOR_PITCH - RESISTOR_WIDTH
-    for net, x, head_y in draw_resistors(drawing, resistor_x, channels[sinks][0]):
-        track_y = tracks[(sinks, net)]
-        drawing.rect(METAL2, x - STUB_WIDTH / 2, head_y, x + STUB_WIDTH / 2, track_y, net)
-        drawing.via("via23", x, track_y, net)
-        reach.setdefault((sinks, net), []).append(x)
+    # Cs between the two switch channels, its tabs at its left corners
+    low = max(track_y for (index, _), track_y in tracks.items() if index == 1) + 0.5
+    high = channels[3][0]
+    cs_y = low + 2.4
+    if cs_y + cs_side + 1.5 + 0.5 > high + CHANNEL_MARGIN - 0.2:
+        raise SystemExit(f"cuedrive_core: Cs does not fit between its channels ({high - low:.2f} um)")
+    place_capacitor(drawing, cs_name, cs_x, cs_y)
+    _, top_pin = top_tab(drawing, cs_tab_x, cs_y, cs_top_net, "down")
+    _, bottom_pin = bottom_tab(drawing, cs_tab_x, cs_y + cs_side, cs_bottom_net, "up")
+    drawing.via("via24", cs_tab_x, bottom_pin, cs_bottom_net)
+    channels[1][1].append((cs_top_net, cs_tab_x, top_pin, "down"))
+    channels[3][1].append((cs_bottom_net, cs_tab_x, bottom_pin, "up"))
 
-    # Capacitors right of the rows and above them, each net on a Metal2 line that meets one of its
-    # tracks. The column moves up until no plate's wire runs beside an exit track, where their vias
-    # would crowd.
     draw_gate_resistors(drawing, gate_x, channels)
-    block_top = channels[-1][0] + channel_height(channels[-1][1])
-    cap_nets = sorted({net for _, top_net, bottom_net, _, _ in CAPACITORS for net in (top_net, bottom_net)})
-    lines_x = gate_x + 2 * len(GATE_RESISTORS) * GATE_RESISTOR_PITCH + 1.0
-    lines = {net: lines_x + index * SPINE_PITCH for index, net in enumerate(cap_nets)}
-    cap_x = max(lines.values()) + 7.5
-    for step in range(40):
-        places = capacitor_places(block_right, block_top, cap_x, 2.0 + 0.5 * step)
-        ends = {}
-        for (_, top_net, bottom_net, side, _), (x, y, _) in zip(CAPACITORS, places):
-            ends.setdefault(bottom_net, []).append(y + 0.6)
-            ends.setdefault(top_net, []).append(y + side - 1.0)
-        exits = exits_of(ends, tracks)
-        if all(abs(end - track_y) >= 0.8 for heights in ends.values() for end in heights
-               for _, track_y in exits.values()):
-            break
-    else:
-        raise SystemExit("cuedrive_core: no place for the capacitor column")
-
-    for (_, top_net, bottom_net, side, _), (x, y, facing) in zip(CAPACITORS, places):
-        for net, end_x, wire_y in draw_capacitor(drawing, side, x, y, top_net, bottom_net, facing):
-            drawing.rect(METAL4, min(end_x, lines[net]) - 0.15, wire_y - 0.15, max(end_x, lines[net]) + 0.15,
-                         wire_y + 0.15, net)
-            drawing.via("via24", lines[net], wire_y, net, along="x")
-    for net, x in lines.items():
-        channel, track_y = exits[net]
-        reach.setdefault((channel, net), []).append(x)
-        drawing.via("via23", x, track_y, net)
-        ys = ends[net] + [track_y]
-        drawing.rect(METAL2, x - STUB_WIDTH / 2, min(ys) - 0.15, x + STUB_WIDTH / 2, max(ys) + 0.15, net)
-
     draw_channels(drawing, channels, tracks, spines, reach)
 
     # Port labels on each port's lowest track
@@ -655,7 +751,7 @@ def build(kit_path, out_path):
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out_path))
     (x0, y0), (x1, y1) = drawing.top.bounding_box()
-    print(f"cuedrive_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {out_path}")
+    print(f"cuedrive_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {out_path}")
 
 
 def main(argv=None):

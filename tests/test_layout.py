@@ -86,7 +86,9 @@ def differences(schematic_devices, drawn_devices):
             continue
         model, nodes, params = schematic_devices[name]
         drawn_model, drawn_nodes, drawn_params = drawn_devices[name]
-        if model != drawn_model or nodes != drawn_nodes:
+        # A MOS may be drawn with drain and source swapped
+        swapped = drawn_nodes[2::-1] + drawn_nodes[3:] if model in MODELS else drawn_nodes
+        if model != drawn_model or nodes not in (drawn_nodes, swapped):
             found.append(f"{name}: {model} {nodes} against {drawn_model} {drawn_nodes}")
         for key in ("w", "l"):
             if abs(length(params[key]) - drawn_params[key]) > 1e-6:
