@@ -42,6 +42,8 @@ CHANNEL_MIN = 4.0  # NBL.d between wells of different nets across a channel
 SPINE_PITCH = 0.8
 CAPACITOR_GAP = 3.6
 REFRESH_GAP = 3.0
+SWITCH_GAP = 2.0  # keeps a plate's stub away from the next switch's gate stub
+SWITCH_JOG = 1.0
 
 PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 
@@ -51,13 +53,13 @@ PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 # too. They keep a free slot on each side as well.
 SPACED_NETS = {"v1", "g10", "gsn", "gsp", "gpn", "gpp"}
 
-# Every 3.3 V refresh edge that couples into V1, g10 or the plates of Cs kicks out, so in each
-# channel the refresh nets take the lowest tracks, each pair's together, and those nodes the highest.
-REFRESH_ORDER = ["gsn", "phshare", "shareb", "gsp", "gpn", "phpre", "preb", "gpp"]
-QUIET_NETS = {"v1", "g10", "csv", "csg"}
-
-# Over the refresh devices a supply track runs between the refresh nets and the plates of Cs.
+# Every 3.3 V refresh edge that couples into V1, g10 or the plates of Cs kicks out. The plates
+# take the lowest tracks of their channels, so that a switch's drain stub stays short beside its
+# gate stub, then a supply track as a shield, then the refresh nets, each pair's together.
+PLATE_NETS = ["csg", "csv"]
 SHIELD_NETS = {"vss", "vdd"}
+REFRESH_ORDER = ["gsn", "phshare", "shareb", "gsp", "gpn", "phpre", "preb", "gpp"]
+QUIET_NETS = {"v1", "g10"}
 
 # Band capacitors' tabs, from each capacitor's left edge, near the pins of their nets
 BAND_TABS = {("CC1", "s8"): 22.0, ("CC1", "out"): 36.0, ("CB", "v1"): 4.0, ("CB", "g10"): 16.0}
@@ -77,6 +79,8 @@ class Mos:
     s: str
     tap: bool = False  # own well, tied to the source
     space: float = 0.0  # extra room before the device
+    jog: float = 0.0  # drain pin moved right along its bar, away from the gate's
+    lifted: bool = False  # top aligned with the row's tallest device, so gate and drain stubs stay short
 
     @property
     def pcell(self):
@@ -107,9 +111,13 @@ def input_pair():
     return [edge] + [units[letter] for letter in "ABBAABBA"] + [edge]
 
 
+# The clamp diodes open the top row, so that V1 and r1 stay out of the refresh devices' reach
+# below it, and the pseudo-resistors' midpoints close it.
 # The refresh devices close each of the two rows that hold them, beyond a gap, with the inverters
 # nearer the amplifier and the switches at the end beside Cs. Each switch has its source on V1, rt,
-# g10 or vbo, so that those nodes leave the row on the side away from the gates and plates.
+# g10 or vbo, so that those nodes leave the row on the side away from the gates and plates, and
+# the refresh devices are lifted to the row's top, so that only supplies, V1, rt, g10 and vbo run
+# the long way down.
 ROWS = [
     Row("n", [
         dummy("n", 6, 1, "vss"),
@@ -122,10 +130,10 @@ ROWS = [
         Mos("MT10", "n", 1, 0.5, 1, "rtc", "vbo", "vss"),
         Mos("MCN", "n", 4, 0.5, 1, "r1", "vbo", "vss"),
         Mos("M10", "n", 16, 0.5, 4, "out", "g10", "vss"),
-        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss", space=REFRESH_GAP),
-        Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss"),
-        Mos("SBO", "n", 0.3, 0.45, 1, "csg", "gpn", "vbo"),
-        Mos("SG10", "n", 0.3, 0.45, 1, "csg", "gsn", "g10"),
+        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss", space=REFRESH_GAP, lifted=True),
+        Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss", lifted=True),
+        Mos("SBO", "n", 0.3, 0.45, 1, "csg", "gpn", "vbo", jog=SWITCH_JOG, lifted=True),
+        Mos("SG10", "n", 0.3, 0.45, 1, "csg", "gsn", "g10", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
     ], tie="vss"),
     Row("p", input_pair(), tie="tail"),
     Row("p", [
@@ -139,20 +147,20 @@ ROWS = [
         Mos("MT9", "p", 3, 0.5, 1, "rt", "rt", "vdd"),
         Mos("M9R", "p", 5, 0.5, 1, "r1", "r1", "vdd"),
         Mos("M9", "p", 35, 0.5, 7, "out", "v1", "vdd"),
-        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd", space=REFRESH_GAP),
-        Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd"),
-        Mos("SRT", "p", 0.3, 0.55, 1, "csv", "gpp", "rt"),
-        Mos("SV1", "p", 0.3, 0.55, 1, "csv", "gsp", "v1"),
+        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd", space=REFRESH_GAP, lifted=True),
+        Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd", lifted=True),
+        Mos("SRT", "p", 0.3, 0.55, 1, "csv", "gpp", "rt", jog=SWITCH_JOG, lifted=True),
+        Mos("SV1", "p", 0.3, 0.55, 1, "csv", "gsp", "v1", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
     ], tie="vdd"),
     Row("p", [
-        Mos("MR1", "p", 0.5, 2, 1, "g10", "g10", "pr1", tap=True),
-        Mos("MR2", "p", 0.5, 2, 1, "pr1", "pr1", "pr2", tap=True),
-        Mos("MR3", "p", 0.5, 2, 1, "pr2", "pr2", "vbo", tap=True),
-        Mos("MR4", "p", 0.5, 2, 1, "vbo", "vbo", "pr3", tap=True),
-        Mos("MR5", "p", 0.5, 2, 1, "pr3", "pr3", "pr4", tap=True),
-        Mos("MR6", "p", 0.5, 2, 1, "pr4", "pr4", "g10", tap=True),
         Mos("MCU", "p", 2, 1, 1, "r1", "r1", "v1", tap=True),
         Mos("MCL", "p", 2, 1, 1, "v1", "v1", "r1", tap=True),
+        Mos("MR6", "p", 0.5, 2, 1, "pr4", "pr4", "g10", tap=True),
+        Mos("MR5", "p", 0.5, 2, 1, "pr3", "pr3", "pr4", tap=True),
+        Mos("MR4", "p", 0.5, 2, 1, "vbo", "vbo", "pr3", tap=True),
+        Mos("MR3", "p", 0.5, 2, 1, "pr2", "pr2", "vbo", tap=True),
+        Mos("MR2", "p", 0.5, 2, 1, "pr1", "pr1", "pr2", tap=True),
+        Mos("MR1", "p", 0.5, 2, 1, "g10", "g10", "pr1", tap=True),
     ], gap=WELL_GAP),
 ]
 
@@ -332,7 +340,7 @@ def draw_mos(drawing, device, x, y, pins):
     drains = strips[1::2]
     for strip in drains:
         drawing.rect(METAL1, x + strip[0], top, x + strip[2], top + DRAIN_BAR, device.d)
-    drain_x = x + (drains[0][0] + drains[0][2]) / 2
+    drain_x = x + (drains[0][0] + drains[0][2]) / 2 + device.jog
     drain_y = top + DRAIN_BAR + BAR / 2
     drawing.rect(METAL1, min(x + drains[0][0], drain_x - BAR / 2), top + DRAIN_BAR,
                  max(x + drains[-1][2], drain_x + BAR / 2), top + DRAIN_BAR + BAR, device.d)
@@ -363,9 +371,9 @@ def draw_mos(drawing, device, x, y, pins):
     return width, height
 
 
-def draw_tie(drawing, kind, y, length, net, pins, direction):
+def draw_tie(drawing, kind, y, length, net, pins, direction, pin_x=None):
     drawing.place(tie_strip(kind, length), -0.6, y)
-    pin_x = length - 1.1
+    pin_x = length - 1.1 if pin_x is None else pin_x
     drawing.rect(METAL1, -0.37, y + 0.03, length - 0.83, y + 0.97, net)
     drawing.via("via12" if direction == "up" else "via14", pin_x, y + 0.5, net)
     pins.append((net, pin_x, y + 0.5, direction))
@@ -377,12 +385,15 @@ def draw_row(drawing, row, y):
     x = 0.0
     heights = []
     oxide = []
+    tallest = max(union(*boxes(drawing.kit[device.cell], ACTIV))[3] for device in row.devices)
     for device in row.devices:
         x += device.space
-        width, height = draw_mos(drawing, device, x, y, row.pins)
+        lift = tallest - union(*boxes(drawing.kit[device.cell], ACTIV))[3] if device.lifted else 0.0
+        width, height = draw_mos(drawing, device, x, y + lift, row.pins)
         layer = THICKGATEOX if row.kind == "n" else NWELL
-        oxide += [(x + b[0], y + b[1], x + b[2], y + b[3]) for b in boxes(drawing.kit[device.cell], layer)]
-        heights.append(height)
+        oxide += [(x + b[0], y + lift + b[1], x + b[2], y + lift + b[3])
+                  for b in boxes(drawing.kit[device.cell], layer)]
+        heights.append(height + lift)
         x += width + row.gap
     right = x - row.gap
     bottom = y + SOURCE_BAR[0] - 0.3
@@ -390,16 +401,19 @@ def draw_row(drawing, row, y):
     if not row.tie:
         return bottom, top, right
 
-    # Tap strips, and one well and thick oxide over the group
+    # Tap strips, and one well and thick oxide over the group. A row with refresh devices takes its
+    # tie in the gap before them.
+    spaced = [left for device, left, _ in device_spans(row) if device.space >= REFRESH_GAP]
+    gap_x = spaced[0] - REFRESH_GAP / 2 - 0.6 if spaced else None
     length = row_length(row)
     if abs(right + 1.6 - length) > 0.01:
         raise SystemExit(f"cuedrive_core: a row is {right:.2f} um long, its tap strip {length:.2f} um")
     strip = y + max(heights) + TIE_CLEAR
     if row.kind == "n":
         bottom = y + SOURCE_BAR[0] - TIE_CLEAR
-        draw_tie(drawing, "ptap", bottom, length, row.tie, row.pins, "down")
+        draw_tie(drawing, "ptap", bottom, length, row.tie, row.pins, "down", gap_x)
         bottom -= 0.3
-    draw_tie(drawing, "ptap" if row.kind == "n" else "ntap", strip, length, row.tie, row.pins, "up")
+    draw_tie(drawing, "ptap" if row.kind == "n" else "ntap", strip, length, row.tie, row.pins, "up", gap_x)
     top = strip + 1.3
     area = union(*oxide)
     drawing.rect(THICKGATEOX, *area)
@@ -411,8 +425,12 @@ def draw_row(drawing, row, y):
 # CHANNELS, TRACKS AND SPINES
 
 def track_rank(net):
+    if net in PLATE_NETS:
+        return 0, 0, 0, net
+    if net in SHIELD_NETS:
+        return 1, 0, 0, net
     refresh = REFRESH_ORDER.index(net) if net in REFRESH_ORDER else len(REFRESH_ORDER)
-    return refresh, net not in SHIELD_NETS, net in QUIET_NETS, net
+    return 2, refresh, net in QUIET_NETS, net
 
 
 def spans_of(channels, spines, reach):
@@ -666,7 +684,7 @@ def build(kit_path, out_path):
     cs_x = max(row_length(row) for row in ROWS[1:3]) - 0.6 + 2.0
     cs_tab_x = cs_x + 1.5
     band_right = sum(item[3] + CAPACITOR_GAP for item in CAPACITORS if item[4] == "band") - CAPACITOR_GAP
-    gate_x = max(cs_x + cs_side + 2.5, band_right + 4.6)
+    gate_x = max(cs_x + cs_side + 2.5, band_right + 6.6)
 
     # Band below the rows, R1 and R2 under its capacitors
     band_top = -TAB_ROOM
@@ -691,12 +709,12 @@ def build(kit_path, out_path):
     # the refresh devices a supply track runs between the refresh nets and the plates.
     refresh_nets = set(REFRESH_ORDER)
     tracked = {(index, pin[0]): True for index, (_, pins) in enumerate(channels) for pin in pins}
-    spines = place_spines(channels, tracked, lambda net: (refresh_left, cs_x - 1.0) if net in refresh_nets
-                          else (0.0, main_right))
+    spines = place_spines(channels, tracked, lambda net: (refresh_left, cs_x - 2.5) if net in refresh_nets
+                          else (0.0, refresh_left - 2.0))
     reach = {}
     for index, net in ((1, "vss"), (3, "vdd")):
         if (index, net) in tracked:
-            reach.setdefault((index, net), []).extend([refresh_left, cs_tab_x + 1.0])
+            reach.setdefault((index, net), []).extend([refresh_left, gate_x + 4 * GATE_RESISTOR_PITCH + 1.0])
     spans = spans_of(channels, spines, reach)
     order = [slots({net: span for (index, net), span in spans.items() if index == channel})
              for channel in range(len(channels))]
