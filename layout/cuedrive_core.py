@@ -52,6 +52,7 @@ PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 # The refresh switches' gates sit behind 300 kOhm, so an edge on a neighbouring track moves them
 # too. They keep a free slot on each side as well.
 SPACED_NETS = {"v1", "g10", "gsn", "gsp", "gpn", "gpp"}
+GATE_NETS = {"gsn", "gsp", "gpn", "gpp"}
 
 # Every 3.3 V refresh edge that couples into V1, g10 or the plates of Cs kicks out. The plates
 # take the lowest tracks of their channels, so that a switch's drain stub stays short beside its
@@ -189,7 +190,7 @@ GATE_RESISTOR_LENGTH = 50  # each leg
 GATE_RESISTOR_CELL = f"rhigh_w{GATE_RESISTOR_WIDTH:g}_l{GATE_RESISTOR_LENGTH}".replace(".", "p")
 GATE_RESISTORS = [("RSN", "phshare", "gsn", 1), ("RPN", "phpre", "gpn", 1),
                   ("RSP", "shareb", "gsp", 3), ("RPP", "preb", "gpp", 3)]
-GATE_RESISTOR_PITCH = 1.4
+GATE_RESISTOR_PITCH = 2.4
 
 VIAS = {  # bottom, top, vias a side
     "viag2": ("GatPoly", "Metal2", 1),
@@ -536,6 +537,46 @@ def draw_channels(drawing, channels, tracks, spines, reach):
         drawing.rect(METAL5, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15, net)
 
 
+def draw_shields(drawing, tracks, spans):
+    """Supply wires in the free slots beside each refresh gate track, each tied to the channel's
+    supply track by a Metal2 jumper where no other Metal2 runs.
+
+    A gate sits behind 300 kOhm, so any track beside it, its own driver's included, moves its edge.
+    """
+    for (index, net), track_y in tracks.items():
+        if net not in GATE_NETS:
+            continue
+        supply = next(other for other in ("vss", "vdd") if (index, other) in tracks)
+        supply_y = tracks[(index, supply)]
+        left, right = spans[(index, net)]
+        supply_left, supply_right = spans[(index, supply)]
+        for side in (-1, 1):
+            wire_y = track_y + side * TRACK_PITCH
+            if abs(wire_y - supply_y) < 0.01 or any(abs(other - wire_y) < 0.01 for (other_index, _), other in
+                                                   tracks.items() if other_index == index and
+                                                   overlaps(spans[(other_index, _)], (left, right))):
+                continue
+            low, high = sorted((wire_y, supply_y))
+            busy = [box for layer, box, _ in drawing.wires if layer == METAL2 and box[1] < high + 0.5
+                    and box[3] > low - 0.5]
+            for step in range(int((right - left) / 0.1)):
+                x = left + 0.4 + 0.1 * step
+                if x > min(right, supply_right) - 0.4 or x < supply_left + 0.4:
+                    continue
+                if all(x + 0.15 + 0.3 < box[0] or x - 0.15 - 0.3 > box[2] for box in busy):
+                    break
+            else:
+                raise SystemExit(f"cuedrive_core: no room for the jumper of the shield beside {net}")
+            drawing.rect(METAL3, left, wire_y - TRACK_WIDTH / 2, right, wire_y + TRACK_WIDTH / 2, supply)
+            drawing.via("via23", x, wire_y, supply)
+            drawing.via("via23", x, supply_y, supply)
+            drawing.rect(METAL2, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high, supply)
+
+
+def overlaps(a, b):
+    return a[0] < b[1] + 0.4 and b[0] < a[1] + 0.4
+
+
 # CAPACITORS AND RESISTORS
 
 def place_capacitor(drawing, name, x, y):
@@ -709,8 +750,8 @@ def build(kit_path, out_path):
     # the refresh devices a supply track runs between the refresh nets and the plates.
     refresh_nets = set(REFRESH_ORDER)
     tracked = {(index, pin[0]): True for index, (_, pins) in enumerate(channels) for pin in pins}
-    spines = place_spines(channels, tracked, lambda net: (refresh_left, cs_x - 2.5) if net in refresh_nets
-                          else (0.0, refresh_left - 2.0))
+    spines = place_spines(channels, tracked, lambda net: (refresh_left - 1.5, cs_x - 6.0) if net in refresh_nets
+                          else (0.0, refresh_left - 3.0))
     reach = {}
     for index, net in ((1, "vss"), (3, "vdd")):
         if (index, net) in tracked:
@@ -751,6 +792,7 @@ def build(kit_path, out_path):
 
     draw_gate_resistors(drawing, gate_x, channels)
     draw_channels(drawing, channels, tracks, spines, reach)
+    draw_shields(drawing, tracks, spans_of(channels, spines, reach))
 
     # Port labels on each port's lowest track
     for net in PORTS:
