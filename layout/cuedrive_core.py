@@ -42,8 +42,10 @@ CHANNEL_MIN = 4.0  # NBL.d between wells of different nets across a channel
 SPINE_PITCH = 0.8
 CAPACITOR_GAP = 3.6
 REFRESH_GAP = 3.0
-SWITCH_GAP = 2.0  # keeps a plate's stub away from the next switch's gate stub
-SWITCH_JOG = 1.0
+CS_MARGIN = 2.1  # from Cs's MIM edge to the devices on either side
+SWITCH_GAP = 3.0
+INVERTER_GAP = 5.0  # the phase inputs kick both plates of Cs alike, so they keep well away  # keeps a plate's stub away from the next switch's gate stub
+SWITCH_JOG = 2.0
 
 PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 
@@ -81,6 +83,7 @@ class Mos:
     tap: bool = False  # own well, tied to the source
     space: float = 0.0  # extra room before the device
     jog: float = 0.0  # drain pin moved right along its bar, away from the gate's
+    opens: bool = False  # first refresh device of its row, placed beyond Cs
     lifted: bool = False  # top aligned with the row's tallest device, so gate and drain stubs stay short
 
     @property
@@ -114,8 +117,9 @@ def input_pair():
 
 # The clamp diodes open the top row, so that V1 and r1 stay out of the refresh devices' reach
 # below it, and the pseudo-resistors' midpoints close it.
-# The refresh devices close each of the two rows that hold them, beyond a gap, with the inverters
-# nearer the amplifier and the switches at the end beside Cs. Each switch has its source on V1, rt,
+# The refresh devices close each of the two rows that hold them, beyond Cs, which stands in the gap
+# between them and the amplifier. The switches face Cs and the inverters follow, so that the gate
+# and phase nets run away from Cs to the gate resistors at the far end. Each switch has its source on V1, rt,
 # g10 or vbo, so that those nodes leave the row on the side away from the gates and plates, and
 # the refresh devices are lifted to the row's top, so that only supplies, V1, rt, g10 and vbo run
 # the long way down.
@@ -131,10 +135,10 @@ ROWS = [
         Mos("MT10", "n", 1, 0.5, 1, "rtc", "vbo", "vss"),
         Mos("MCN", "n", 4, 0.5, 1, "r1", "vbo", "vss"),
         Mos("M10", "n", 16, 0.5, 4, "out", "g10", "vss"),
-        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss", space=REFRESH_GAP, lifted=True),
-        Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss", lifted=True),
-        Mos("SBO", "n", 0.3, 0.45, 1, "csg", "gpn", "vbo", jog=SWITCH_JOG, lifted=True),
-        Mos("SG10", "n", 0.3, 0.45, 1, "csg", "gsn", "g10", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("SG10", "n", 0.3, 0.45, 1, "csg", "gsn", "g10", jog=SWITCH_JOG, lifted=True, opens=True),
+        Mos("SBO", "n", 0.3, 0.45, 1, "csg", "gpn", "vbo", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss", space=INVERTER_GAP, lifted=True),
+        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss", lifted=True),
     ], tie="vss"),
     Row("p", input_pair(), tie="tail"),
     Row("p", [
@@ -148,10 +152,10 @@ ROWS = [
         Mos("MT9", "p", 3, 0.5, 1, "rt", "rt", "vdd"),
         Mos("M9R", "p", 5, 0.5, 1, "r1", "r1", "vdd"),
         Mos("M9", "p", 35, 0.5, 7, "out", "v1", "vdd"),
-        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd", space=REFRESH_GAP, lifted=True),
-        Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd", lifted=True),
-        Mos("SRT", "p", 0.3, 0.55, 1, "csv", "gpp", "rt", jog=SWITCH_JOG, lifted=True),
-        Mos("SV1", "p", 0.3, 0.55, 1, "csv", "gsp", "v1", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("SV1", "p", 0.3, 0.55, 1, "csv", "gsp", "v1", jog=SWITCH_JOG, lifted=True, opens=True),
+        Mos("SRT", "p", 0.3, 0.55, 1, "csv", "gpp", "rt", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd", space=INVERTER_GAP, lifted=True),
+        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd", lifted=True),
     ], tie="vdd"),
     Row("p", [
         Mos("MCU", "p", 2, 1, 1, "r1", "r1", "v1", tap=True),
@@ -190,7 +194,7 @@ GATE_RESISTOR_LENGTH = 50  # each leg
 GATE_RESISTOR_CELL = f"rhigh_w{GATE_RESISTOR_WIDTH:g}_l{GATE_RESISTOR_LENGTH}".replace(".", "p")
 GATE_RESISTORS = [("RSN", "phshare", "gsn", 1), ("RPN", "phpre", "gpn", 1),
                   ("RSP", "shareb", "gsp", 3), ("RPP", "preb", "gpp", 3)]
-GATE_RESISTOR_PITCH = 2.4
+GATE_RESISTOR_PITCH = 1.4
 
 VIAS = {  # bottom, top, vias a side
     "viag2": ("GatPoly", "Metal2", 1),
@@ -219,6 +223,26 @@ def row_length(row):
         if device.tap:
             width += TAP_GAP + 1.0
     return width - row.gap + 1.6
+
+
+def align_refresh(side):
+    """Start both rows' refresh devices at one x, with room for Cs of this side before them."""
+    natural = []
+    for row in ROWS:
+        for device in row.devices:
+            if device.opens:
+                device.space = 0.0
+    main_end = 0.0
+    for row in ROWS:
+        for device, left, right in device_spans(row):
+            if device.opens:
+                natural.append((device, left))
+                break
+            main_end = max(main_end, right)
+    start = main_end + CS_MARGIN + side + 2 * CS_MARGIN
+    for device, left in natural:
+        device.space = start - left
+    return main_end, start
 
 
 def device_spans(row):
@@ -457,6 +481,8 @@ def slots(spans):
     def overlap(a, b, clearance):
         return a[0] < b[1] + clearance and b[0] < a[1] + clearance
 
+    # No other track shares a plate's slot near it
+    spans = {net: (span[0] - 3.0, span[1] + 3.0) if net in PLATE_NETS else span for net, span in spans.items()}
     order = {}
     for net in sorted(spans, key=track_rank):
         slot = 0
@@ -479,7 +505,7 @@ def channel_height(count):
     return max(CHANNEL_MIN, 2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH)
 
 
-def place_spines(channels, tracks, span):
+def place_spines(channels, tracks, span, everywhere=()):
     """A Metal5 spine for each net with tracks in two channels or more, near the net's pins and
     within span(net).
 
@@ -500,9 +526,12 @@ def place_spines(channels, tracks, span):
         middle = min(max(xs[len(xs) // 2], left), right)
         candidates = sorted((round(left + 0.1 * step, 2) for step in range(int((right - left) / 0.1) + 1)),
                             key=lambda x: abs(x - middle))
+        # A spine in everywhere keeps clear of the Metal4 stubs of every channel, which the lifted
+        # refresh devices' sources run down
+        crossed = range(len(channels)) if net in everywhere else nets[net]
         for x in candidates:
             if (all(abs(x - other) >= SPINE_PITCH for other in spines.values())
-                    and all(abs(x - stub) >= 0.7 for index in nets[net] for stub in stubs[index])):
+                    and all(abs(x - stub) >= 0.7 for index in crossed for stub in stubs[index])):
                 spines[net] = x
                 break
         else:
@@ -702,6 +731,8 @@ def draw_gate_resistors(drawing, x, channels):
 # TOP LEVEL
 
 def build(kit_path, out_path):
+    cs_side = next(item[3] for item in CAPACITORS if item[4] == "refresh")
+    main_right, refresh_left = align_refresh(cs_side)
     pcells.generate(kit_cells(), kit_path)
     kit = {cell.name: cell for cell in gdstk.read_gds(str(kit_path)).cells}
     library = gdstk.Library("cuedrive_core", unit=1e-6, precision=1e-9)
@@ -711,21 +742,12 @@ def build(kit_path, out_path):
     shapes = []
     for row in ROWS:
         shapes.append(draw_row(Drawing(gdstk.Library(), kit), row, 0.0))
-    main_right, refresh_left = 0.0, None
-    for row in ROWS:
-        refreshing = False
-        for device, left, right in device_spans(row):
-            refreshing = refreshing or device.space > 0
-            if refreshing:
-                refresh_left = left - 0.3 if refresh_left is None else min(refresh_left, left - 0.3)
-            else:
-                main_right = max(main_right, right)
     block_right = max(row_length(row) for row in ROWS) - 0.6
     cs_name, cs_top_net, cs_bottom_net, cs_side, _ = next(item for item in CAPACITORS if item[4] == "refresh")
-    cs_x = max(row_length(row) for row in ROWS[1:3]) - 0.6 + 2.0
-    cs_tab_x = cs_x + 1.5
+    cs_x = main_right + CS_MARGIN
+    cs_tab_x = cs_x + cs_side - 1.5
     band_right = sum(item[3] + CAPACITOR_GAP for item in CAPACITORS if item[4] == "band") - CAPACITOR_GAP
-    gate_x = max(cs_x + cs_side + 2.5, band_right + 6.6)
+    gate_x = max(block_right + 2.5, band_right + 6.6)
 
     # Band below the rows, R1 and R2 under its capacitors
     band_top = -TAB_ROOM
@@ -750,12 +772,14 @@ def build(kit_path, out_path):
     # the refresh devices a supply track runs between the refresh nets and the plates.
     refresh_nets = set(REFRESH_ORDER)
     tracked = {(index, pin[0]): True for index, (_, pins) in enumerate(channels) for pin in pins}
-    spines = place_spines(channels, tracked, lambda net: (refresh_left - 1.5, cs_x - 6.0) if net in refresh_nets
-                          else (0.0, refresh_left - 3.0))
+    # The refresh spines keep beyond the switches, off the plates' tracks
+    inverters = min(left for row in ROWS for device, left, _ in device_spans(row) if device.space == INVERTER_GAP)
+    spines = place_spines(channels, tracked, lambda net: (inverters - 1.0, gate_x - 1.0) if net in refresh_nets
+                          else (0.0, cs_x - 2.0), refresh_nets)
     reach = {}
     for index, net in ((1, "vss"), (3, "vdd")):
         if (index, net) in tracked:
-            reach.setdefault((index, net), []).extend([refresh_left, gate_x + 4 * GATE_RESISTOR_PITCH + 1.0])
+            reach.setdefault((index, net), []).extend([refresh_left - 0.5, gate_x + 4 * GATE_RESISTOR_PITCH + 1.0])
     spans = spans_of(channels, spines, reach)
     order = [slots({net: span for (index, net), span in spans.items() if index == channel})
              for channel in range(len(channels))]
