@@ -697,7 +697,9 @@ def draw_resistors(drawing, x, y):
 def gate_resistor_legs(x):
     """(name, left edge, driven net, gate net, channel) of each resistor's first leg."""
     legs = []
-    for index, channel in enumerate(sorted({item[3] for item in GATE_RESISTORS})):
+    # The PMOS gates' channel lies higher, so their resistors stand nearer and the two gates of a
+    # pair get about the same length of track
+    for index, channel in enumerate(sorted({item[3] for item in GATE_RESISTORS}, reverse=True)):
         column = [item for item in GATE_RESISTORS if item[3] == channel]
         for slot, (name, driven, gate, _) in enumerate(column):
             left = x + (4 * index + 2 * slot) * GATE_RESISTOR_PITCH
