@@ -232,8 +232,9 @@ def align_refresh(side):
         for device in row.devices:
             if device.opens:
                 device.space = 0.0
+    # Cs stands beside the rows from the switches' up to the pair's; the top row may reach past it
     main_end = 0.0
-    for row in ROWS:
+    for row in ROWS[:3]:
         for device, left, right in device_spans(row):
             if device.opens:
                 natural.append((device, left))
