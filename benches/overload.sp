@@ -10,7 +10,8 @@ cuedrive overload at gain 8, 20 us of overdrive each way
 * A charge tolerance of 1e-13 C lets the level shifters' few-fF nodes take steps of a nanosecond
 * on each edge rather than tens of picoseconds.
 .option abstol=1e-10 chgtol=1e-13
-.option klu
+* No KLU here. With KLU the operating point of the compact core failed every stepping method and
+* fell back on a second solution, with V1 at 1.38 V and 1 mA from vdd (overload bench, ss_cold).
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}

@@ -64,8 +64,9 @@ SHIELD_NETS = {"vss", "vdd"}
 REFRESH_ORDER = ["gsn", "phshare", "shareb", "gsp", "gpn", "phpre", "preb", "gpp"]
 QUIET_NETS = {"v1", "g10"}
 
-# Band capacitors' tabs, from each capacitor's left edge, near the pins of their nets
-BAND_TABS = {("CC1", "s8"): 22.0, ("CC1", "out"): 36.0, ("CB", "v1"): 4.0, ("CB", "g10"): 16.0}
+# Band capacitors' tabs, as a share of each capacitor's side from its left edge, near the pins of
+# their nets
+BAND_TABS = {("CC1", "s8"): 0.55, ("CC1", "out"): 0.9, ("CB", "v1"): 0.133, ("CB", "g10"): 0.533}
 
 
 # DEVICES
@@ -644,7 +645,7 @@ def draw_band(drawing, top, tabs):
         side = next(item[3] for item in CAPACITORS if item[0] == name)
         place_capacitor(drawing, name, x, top - side)
         for net, tab in ((bottom_net, bottom_tab), (top_net, top_tab)):
-            tab_x, tab_y = tab(drawing, x + tabs[(name, net)], top, net, "up")
+            tab_x, tab_y = tab(drawing, x + round(tabs[(name, net)] * side, 1), top, net, "up")
             drawing.via("via24", tab_x, tab_y, net)
             pins.append((net, tab_x, tab_y, "up"))
         if name == "CB":
