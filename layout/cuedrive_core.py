@@ -42,8 +42,10 @@ CHANNEL_MIN = 4.0  # NBL.d between wells of different nets across a channel
 SPINE_PITCH = 0.8
 CAPACITOR_GAP = 3.6
 REFRESH_GAP = 3.0
-SWITCH_GAP = 2.0  # keeps a plate's stub away from the next switch's gate stub
-SWITCH_JOG = 1.0
+CS_MARGIN = 2.1  # from Cs's MIM edge to the devices on either side
+SWITCH_GAP = 3.0
+INVERTER_GAP = 5.0  # the phase inputs kick both plates of Cs alike, so they keep well away  # keeps a plate's stub away from the next switch's gate stub
+SWITCH_JOG = 2.0
 
 PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 
@@ -52,6 +54,7 @@ PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
 # The refresh switches' gates sit behind 300 kOhm, so an edge on a neighbouring track moves them
 # too. They keep a free slot on each side as well.
 SPACED_NETS = {"v1", "g10", "gsn", "gsp", "gpn", "gpp"}
+GATE_NETS = {"gsn", "gsp", "gpn", "gpp"}
 
 # Every 3.3 V refresh edge that couples into V1, g10 or the plates of Cs kicks out. The plates
 # take the lowest tracks of their channels, so that a switch's drain stub stays short beside its
@@ -61,8 +64,9 @@ SHIELD_NETS = {"vss", "vdd"}
 REFRESH_ORDER = ["gsn", "phshare", "shareb", "gsp", "gpn", "phpre", "preb", "gpp"]
 QUIET_NETS = {"v1", "g10"}
 
-# Band capacitors' tabs, from each capacitor's left edge, near the pins of their nets
-BAND_TABS = {("CC1", "s8"): 22.0, ("CC1", "out"): 36.0, ("CB", "v1"): 4.0, ("CB", "g10"): 16.0}
+# Band capacitors' tabs, as a share of each capacitor's side from its left edge, near the pins of
+# their nets
+BAND_TABS = {("CC1", "s8"): 0.55, ("CC1", "out"): 0.9, ("CB", "v1"): 0.133, ("CB", "g10"): 0.533}
 
 
 # DEVICES
@@ -80,6 +84,7 @@ class Mos:
     tap: bool = False  # own well, tied to the source
     space: float = 0.0  # extra room before the device
     jog: float = 0.0  # drain pin moved right along its bar, away from the gate's
+    opens: bool = False  # first refresh device of its row, placed beyond Cs
     lifted: bool = False  # top aligned with the row's tallest device, so gate and drain stubs stay short
 
     @property
@@ -113,8 +118,9 @@ def input_pair():
 
 # The clamp diodes open the top row, so that V1 and r1 stay out of the refresh devices' reach
 # below it, and the pseudo-resistors' midpoints close it.
-# The refresh devices close each of the two rows that hold them, beyond a gap, with the inverters
-# nearer the amplifier and the switches at the end beside Cs. Each switch has its source on V1, rt,
+# The refresh devices close each of the two rows that hold them, beyond Cs, which stands in the gap
+# between them and the amplifier. The switches face Cs and the inverters follow, so that the gate
+# and phase nets run away from Cs to the gate resistors at the far end. Each switch has its source on V1, rt,
 # g10 or vbo, so that those nodes leave the row on the side away from the gates and plates, and
 # the refresh devices are lifted to the row's top, so that only supplies, V1, rt, g10 and vbo run
 # the long way down.
@@ -130,10 +136,10 @@ ROWS = [
         Mos("MT10", "n", 1, 0.5, 1, "rtc", "vbo", "vss"),
         Mos("MCN", "n", 4, 0.5, 1, "r1", "vbo", "vss"),
         Mos("M10", "n", 16, 0.5, 4, "out", "g10", "vss"),
-        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss", space=REFRESH_GAP, lifted=True),
-        Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss", lifted=True),
-        Mos("SBO", "n", 0.3, 0.45, 1, "csg", "gpn", "vbo", jog=SWITCH_JOG, lifted=True),
-        Mos("SG10", "n", 0.3, 0.45, 1, "csg", "gsn", "g10", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("SG10", "n", 0.3, 0.45, 1, "csg", "gsn", "g10", jog=SWITCH_JOG, lifted=True, opens=True),
+        Mos("SBO", "n", 0.3, 0.45, 1, "csg", "gpn", "vbo", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("IPN", "n", 0.3, 0.45, 1, "preb", "phpre", "vss", space=INVERTER_GAP, lifted=True),
+        Mos("ISN", "n", 0.3, 0.45, 1, "shareb", "phshare", "vss", lifted=True),
     ], tie="vss"),
     Row("p", input_pair(), tie="tail"),
     Row("p", [
@@ -147,10 +153,10 @@ ROWS = [
         Mos("MT9", "p", 3, 0.5, 1, "rt", "rt", "vdd"),
         Mos("M9R", "p", 5, 0.5, 1, "r1", "r1", "vdd"),
         Mos("M9", "p", 35, 0.5, 7, "out", "v1", "vdd"),
-        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd", space=REFRESH_GAP, lifted=True),
-        Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd", lifted=True),
-        Mos("SRT", "p", 0.3, 0.55, 1, "csv", "gpp", "rt", jog=SWITCH_JOG, lifted=True),
-        Mos("SV1", "p", 0.3, 0.55, 1, "csv", "gsp", "v1", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("SV1", "p", 0.3, 0.55, 1, "csv", "gsp", "v1", jog=SWITCH_JOG, lifted=True, opens=True),
+        Mos("SRT", "p", 0.3, 0.55, 1, "csv", "gpp", "rt", space=SWITCH_GAP, jog=SWITCH_JOG, lifted=True),
+        Mos("IPP", "p", 0.6, 0.4, 1, "preb", "phpre", "vdd", space=INVERTER_GAP, lifted=True),
+        Mos("ISP", "p", 0.6, 0.4, 1, "shareb", "phshare", "vdd", lifted=True),
     ], tie="vdd"),
     Row("p", [
         Mos("MCU", "p", 2, 1, 1, "r1", "r1", "v1", tap=True),
@@ -218,6 +224,27 @@ def row_length(row):
         if device.tap:
             width += TAP_GAP + 1.0
     return width - row.gap + 1.6
+
+
+def align_refresh(side):
+    """Start both rows' refresh devices at one x, with room for Cs of this side before them."""
+    natural = []
+    for row in ROWS:
+        for device in row.devices:
+            if device.opens:
+                device.space = 0.0
+    # Cs stands beside the rows from the switches' up to the pair's; the top row may reach past it
+    main_end = 0.0
+    for row in ROWS[:3]:
+        for device, left, right in device_spans(row):
+            if device.opens:
+                natural.append((device, left))
+                break
+            main_end = max(main_end, right)
+    start = main_end + CS_MARGIN + side + 2 * CS_MARGIN
+    for device, left in natural:
+        device.space = start - left
+    return main_end, start
 
 
 def device_spans(row):
@@ -456,6 +483,8 @@ def slots(spans):
     def overlap(a, b, clearance):
         return a[0] < b[1] + clearance and b[0] < a[1] + clearance
 
+    # No other track shares a plate's slot near it
+    spans = {net: (span[0] - 3.0, span[1] + 3.0) if net in PLATE_NETS else span for net, span in spans.items()}
     order = {}
     for net in sorted(spans, key=track_rank):
         slot = 0
@@ -478,7 +507,7 @@ def channel_height(count):
     return max(CHANNEL_MIN, 2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH)
 
 
-def place_spines(channels, tracks, span):
+def place_spines(channels, tracks, span, everywhere=()):
     """A Metal5 spine for each net with tracks in two channels or more, near the net's pins and
     within span(net).
 
@@ -499,9 +528,12 @@ def place_spines(channels, tracks, span):
         middle = min(max(xs[len(xs) // 2], left), right)
         candidates = sorted((round(left + 0.1 * step, 2) for step in range(int((right - left) / 0.1) + 1)),
                             key=lambda x: abs(x - middle))
+        # A spine in everywhere keeps clear of the Metal4 stubs of every channel, which the lifted
+        # refresh devices' sources run down
+        crossed = range(len(channels)) if net in everywhere else nets[net]
         for x in candidates:
             if (all(abs(x - other) >= SPINE_PITCH for other in spines.values())
-                    and all(abs(x - stub) >= 0.7 for index in nets[net] for stub in stubs[index])):
+                    and all(abs(x - stub) >= 0.7 for index in crossed for stub in stubs[index])):
                 spines[net] = x
                 break
         else:
@@ -534,6 +566,46 @@ def draw_channels(drawing, channels, tracks, spines, reach):
     for net, x in spines.items():
         ys = [y for (_, other), y in tracks.items() if other == net]
         drawing.rect(METAL5, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15, net)
+
+
+def draw_shields(drawing, tracks, spans):
+    """Supply wires in the free slots beside each refresh gate track, each tied to the channel's
+    supply track by a Metal2 jumper where no other Metal2 runs.
+
+    A gate sits behind 300 kOhm, so any track beside it, its own driver's included, moves its edge.
+    """
+    for (index, net), track_y in tracks.items():
+        if net not in GATE_NETS:
+            continue
+        supply = next(other for other in ("vss", "vdd") if (index, other) in tracks)
+        supply_y = tracks[(index, supply)]
+        left, right = spans[(index, net)]
+        supply_left, supply_right = spans[(index, supply)]
+        for side in (-1, 1):
+            wire_y = track_y + side * TRACK_PITCH
+            if abs(wire_y - supply_y) < 0.01 or any(abs(other - wire_y) < 0.01 for (other_index, _), other in
+                                                   tracks.items() if other_index == index and
+                                                   overlaps(spans[(other_index, _)], (left, right))):
+                continue
+            low, high = sorted((wire_y, supply_y))
+            busy = [box for layer, box, _ in drawing.wires if layer == METAL2 and box[1] < high + 0.5
+                    and box[3] > low - 0.5]
+            for step in range(int((right - left) / 0.1)):
+                x = left + 0.4 + 0.1 * step
+                if x > min(right, supply_right) - 0.4 or x < supply_left + 0.4:
+                    continue
+                if all(x + 0.15 + 0.3 < box[0] or x - 0.15 - 0.3 > box[2] for box in busy):
+                    break
+            else:
+                raise SystemExit(f"cuedrive_core: no room for the jumper of the shield beside {net}")
+            drawing.rect(METAL3, left, wire_y - TRACK_WIDTH / 2, right, wire_y + TRACK_WIDTH / 2, supply)
+            drawing.via("via23", x, wire_y, supply)
+            drawing.via("via23", x, supply_y, supply)
+            drawing.rect(METAL2, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high, supply)
+
+
+def overlaps(a, b):
+    return a[0] < b[1] + 0.4 and b[0] < a[1] + 0.4
 
 
 # CAPACITORS AND RESISTORS
@@ -573,7 +645,7 @@ def draw_band(drawing, top, tabs):
         side = next(item[3] for item in CAPACITORS if item[0] == name)
         place_capacitor(drawing, name, x, top - side)
         for net, tab in ((bottom_net, bottom_tab), (top_net, top_tab)):
-            tab_x, tab_y = tab(drawing, x + tabs[(name, net)], top, net, "up")
+            tab_x, tab_y = tab(drawing, x + round(tabs[(name, net)] * side, 1), top, net, "up")
             drawing.via("via24", tab_x, tab_y, net)
             pins.append((net, tab_x, tab_y, "up"))
         if name == "CB":
@@ -627,7 +699,9 @@ def draw_resistors(drawing, x, y):
 def gate_resistor_legs(x):
     """(name, left edge, driven net, gate net, channel) of each resistor's first leg."""
     legs = []
-    for index, channel in enumerate(sorted({item[3] for item in GATE_RESISTORS})):
+    # The PMOS gates' channel lies higher, so their resistors stand nearer and the two gates of a
+    # pair get about the same length of track
+    for index, channel in enumerate(sorted({item[3] for item in GATE_RESISTORS}, reverse=True)):
         column = [item for item in GATE_RESISTORS if item[3] == channel]
         for slot, (name, driven, gate, _) in enumerate(column):
             left = x + (4 * index + 2 * slot) * GATE_RESISTOR_PITCH
@@ -661,6 +735,8 @@ def draw_gate_resistors(drawing, x, channels):
 # TOP LEVEL
 
 def build(kit_path, out_path):
+    cs_side = next(item[3] for item in CAPACITORS if item[4] == "refresh")
+    main_right, refresh_left = align_refresh(cs_side)
     pcells.generate(kit_cells(), kit_path)
     kit = {cell.name: cell for cell in gdstk.read_gds(str(kit_path)).cells}
     library = gdstk.Library("cuedrive_core", unit=1e-6, precision=1e-9)
@@ -670,21 +746,12 @@ def build(kit_path, out_path):
     shapes = []
     for row in ROWS:
         shapes.append(draw_row(Drawing(gdstk.Library(), kit), row, 0.0))
-    main_right, refresh_left = 0.0, None
-    for row in ROWS:
-        refreshing = False
-        for device, left, right in device_spans(row):
-            refreshing = refreshing or device.space > 0
-            if refreshing:
-                refresh_left = left - 0.3 if refresh_left is None else min(refresh_left, left - 0.3)
-            else:
-                main_right = max(main_right, right)
     block_right = max(row_length(row) for row in ROWS) - 0.6
     cs_name, cs_top_net, cs_bottom_net, cs_side, _ = next(item for item in CAPACITORS if item[4] == "refresh")
-    cs_x = max(row_length(row) for row in ROWS[1:3]) - 0.6 + 2.0
-    cs_tab_x = cs_x + 1.5
+    cs_x = main_right + CS_MARGIN
+    cs_tab_x = cs_x + cs_side - 1.5
     band_right = sum(item[3] + CAPACITOR_GAP for item in CAPACITORS if item[4] == "band") - CAPACITOR_GAP
-    gate_x = max(cs_x + cs_side + 2.5, band_right + 6.6)
+    gate_x = max(block_right + 2.5, band_right + 6.6)
 
     # Band below the rows, R1 and R2 under its capacitors
     band_top = -TAB_ROOM
@@ -709,12 +776,14 @@ def build(kit_path, out_path):
     # the refresh devices a supply track runs between the refresh nets and the plates.
     refresh_nets = set(REFRESH_ORDER)
     tracked = {(index, pin[0]): True for index, (_, pins) in enumerate(channels) for pin in pins}
-    spines = place_spines(channels, tracked, lambda net: (refresh_left, cs_x - 2.5) if net in refresh_nets
-                          else (0.0, refresh_left - 2.0))
+    # The refresh spines keep beyond the switches, off the plates' tracks
+    inverters = min(left for row in ROWS for device, left, _ in device_spans(row) if device.space == INVERTER_GAP)
+    spines = place_spines(channels, tracked, lambda net: (inverters - 1.0, gate_x - 1.0) if net in refresh_nets
+                          else (0.0, cs_x - 2.0), refresh_nets)
     reach = {}
     for index, net in ((1, "vss"), (3, "vdd")):
         if (index, net) in tracked:
-            reach.setdefault((index, net), []).extend([refresh_left, gate_x + 4 * GATE_RESISTOR_PITCH + 1.0])
+            reach.setdefault((index, net), []).extend([refresh_left - 0.5, gate_x + 4 * GATE_RESISTOR_PITCH + 1.0])
     spans = spans_of(channels, spines, reach)
     order = [slots({net: span for (index, net), span in spans.items() if index == channel})
              for channel in range(len(channels))]
@@ -751,6 +820,7 @@ def build(kit_path, out_path):
 
     draw_gate_resistors(drawing, gate_x, channels)
     draw_channels(drawing, channels, tracks, spines, reach)
+    draw_shields(drawing, tracks, spans_of(channels, spines, reach))
 
     # Port labels on each port's lowest track
     for net in PORTS:
