@@ -91,7 +91,7 @@ The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every dev
 
 ### Layout
 
-`make layout` draws the core with `layout/cuedrive_core.py` (gdstk, with the kit's KLayout PCells for the devices) into `build/gds/cuedrive_core.gds`: 148.5 um by 112.7 um, 16,736 um2 (figure area_um2 of `signoff run signoff/cuedrive_core.toml`). The input pair is interleaved ABBAABBA with dummies at both ends, M7/M8, M3/M4 and R1/R2 stand side by side with dummies, and tap strips and well ties surround every row. The refresh's rhigh gate resistors stand in two columns right of the rows, each folded so that both its heads reach the channel of its switch's gate, and the refresh nets keep to the far side of each channel from V1, g10 and Cs's plates. `signoff run signoff/cuedrive_core.toml` checks it in the kit's KLayout DRC deck and netgen LVS, runs the project's own LU.b and wide-metal measurement (`layout/rules.py`) and the loop with the extracted core, and catches the planted layout fault. `signoff/cuedrive.toml` simulates the extracted core in every bench. `layout/cuedrive_core.png` was made by `make layout-png`. `make couplings` lists the largest extracted couplings into rt, V1, g10, out, vbo, the plates of Cs and s8 from the core configuration's extracted netlist (`layout/couplings.py`; `BEFORE=old.spice` sets an older extraction beside it).
+`make layout` draws the core with `layout/cuedrive_core.py` (gdstk, with the kit's KLayout PCells for the devices) into `build/gds/cuedrive_core.gds`: 104.1 um by 113.5 um, 11,804 um2 (figure area_um2 of `signoff run signoff/cuedrive_core.toml`). Cc and Cb lie in a band below the rows, over R1 and R2, with Cp1 under Cb. The input pair is interleaved ABBAABBA with dummies at both ends, M7/M8, M3/M4 and R1/R2 stand side by side with dummies, and tap strips and well ties surround every row. Cs stands in a gap of the bottom rows between the amplifier and the refresh switches, its plates on the lowest tracks of their channels under a supply track, and the gate and phase nets run the other way to the rhigh gate resistors, which hang at the far end. Each refresh gate track has supply wires beside it, and the PMOS and NMOS gates of a pair get about the same length of track. `signoff run signoff/cuedrive_core.toml` checks it in the kit's KLayout DRC deck and netgen LVS, runs the project's own LU.b and wide-metal measurement (`layout/rules.py`) and the loop with the extracted core, and catches the planted layout fault. `signoff/cuedrive.toml` simulates the extracted core in every bench. `layout/cuedrive_core.png` was made by `make layout-png`. `make couplings` lists the largest extracted couplings into rt, V1, g10, out, vbo, the plates of Cs and s8 from the core configuration's extracted netlist (`layout/couplings.py`; `BEFORE=old.spice` sets an older extraction beside it).
 
 ![core layout](layout/cuedrive_core.png)
 

@@ -119,7 +119,18 @@ from the same run, averaged over whole refresh periods.
   density of the other legs.
 - **Ladder mismatch.** With units of w 2 um, the DC gain error at gain 8 spread to 0.20% over 30
   mismatch samples (sigma 0.053%), against the 0.1% of the function row. Units of four times the
-  area give 0.092% at worst and a sigma of 0.025% (dc_gain bench, 30 samples, schematic).
+  area give 0.092% at worst and a sigma of 0.025% (dc_gain bench, 30 samples, schematic). At the
+  crossing of ss transistors with best passives (3.0 V, 125 C) the same 30 seeds on today's
+  netlist gave 0.091% on the schematic core and 0.115% on the extracted core, since the draws
+  follow the device order. Units of twice the area throughout cut that to 0.086% but left 44.9 deg
+  of phase margin and 9.8 dB of gain margin at gain 2, ff_cold, 125 pF on the extracted core,
+  because the taps' substrate capacitance costs margin in the middle of the ladder and almost none
+  next to vmid. The bottom section is now four units, two legs of two. The worst of the 30 samples
+  at that crossing is 0.063% on the schematic core and 0.065% on the extracted core, for 0.14 deg
+  of phase margin (dc_gain bench with 30 samples, the mismatch row of `make crossings`). At ff_hot,
+  a sign-off corner, the worst sample still reaches 0.129% on the extracted core, because the
+  nominal error there is already 0.064%, from the loop gain at 3.6 V and 125 C. That case is
+  listed.
 
 - **Refresh ripple (open).** Each share moves out at gain 8 by about 0.5 mV for a few hundred
   nanoseconds, 116 uV rms at tt against the 10 uV row (ripple bench, schematic). When the g10
@@ -149,11 +160,21 @@ from the same run, averaged over whole refresh periods.
      track on each side, away from V1 and g10. That gave 34 uV and then 19.2 uV at tt (copies of
      the ripple bench, extracted). The sign-off run of this change gives 20.1 uV at tt, 17.1 uV
      at ss_cold, 17.5 uV at ss_hot, 30.2 uV at ff_hot and 44.2 uV at ff_cold.
-  The row stays open. Switches of one type cancelling
-  each other, a charge balance that tracks process and supply, or a refresh that shares only in a
-  gap of the ADC's sampling, are the next cases. Zeroing the extracted couplings of the refresh
-  nets to rt in a copy of the netlist brought the tt figure to 11.9 uV, so rt's neighbours in the
-  layout are the next lever.
+  5. to 7. The compact core (below), whose last drawing gives 12.7 uV at tt and 26.2 uV at
+     ff_cold on the extracted core.
+
+  The row stays open. On the schematic the scheme itself misses at two corners, 14.2 uV at
+  ss_cold and 15.5 uV at ff_hot (ripple bench, schematic). A study of copies of the ripple deck
+  on the schematic core traced that to the switches' channel charge. With its n-well at vdd the
+  PMOS switch carries 14% less charge than the NMOS switch at ss_cold and 11% more at ff_hot,
+  from its body effect and the wider spread of the hv PMOS threshold. Cancelling the V1 - rt and
+  g10 - vbo offsets moved the figure by under 0.6 uV. Both PMOS switches in one n-well tied to rt,
+  at L 0.455 um, with the PMOS gate legs at 45 um, gave 2.0, 5.1, 1.4, 3.8 and 4.5 uV at tt,
+  ss_cold, ss_hot, ff_cold and ff_hot on the schematic, with the loop, step, supply current and
+  overload figures no worse. It is kept on the branch wip-ripple and not built. It needs an n-well
+  of its own in the layout, the overload forward-biases V1's junction into that well by up to
+  0.79 V at ss_cold, whose parasitic vertical PNP the kit does not model, and one fF of unequal load
+  on the four gate nets still adds 5 to 12 uV.
 
 - **Refresh kicks on the step.** With the g10 switch opening a clock before the V1 switch, out moved
   by about 1 mV at gain 1 in every refresh period, so the 0.1% band of the 1 V step was not held at
@@ -184,84 +205,101 @@ from the same run, averaged over whole refresh periods.
   settling implies. The model's fitted gain-bandwidth falls to 0.79 to 1.89 MHz, so the project row
   on the model bench holds the gain-bandwidth at 2.5 MHz instead.
 
-- **A compact core (open).** We drew the core again at 93.9 by 112.8 um (10,598 um2 against
-  16,736 um2). Cc and Cb lie in a band below the rows, over R1 and R2, with Cp1 under Cb. Cs stands
-  beside the refresh switches at the ends of their rows, and the gate resistors hang beside it.
-  Tracks that do not overlap along x share a slot. The drawing passed DRC, LVS, the rule bench and
-  its planted fault (core configuration). It did not meet the rows, so the signed-off core is still
-  the first drawing, and the compact one is kept on the branch wip-layout13. The three attempts were measured on the extracted core (ripple bench at five
-  corners, overload bench at ss_cold, loop bench at ff_hot):
-  1. First cut, with each switch's source on V1, rt, g10 or vbo, so that those nodes leave the row
-     on the side away from the gates: 155.5 uV at tt, 128 to 187 uV over the corners.
-  2. The plates of Cs on the lowest tracks of their channels, with a supply track above them, and
-     each switch's drain pin moved away from the next gate: 149.9 uV at tt.
+- **A compact core.** We drew the core again at 104.1 by 113.5 um, 11,804 um2 against 16,736 um2,
+  which misses the 10,000 um2 aim. Cc and Cb lie in a band below the rows, over R1 and R2, with Cp1
+  under Cb. Cs stands in a gap of the two bottom rows, between the amplifier and the refresh
+  devices, and the gate resistors hang at the far end. Tracks that do not overlap along x share a
+  slot. Every drawing below passed DRC, LVS, the rule bench and its planted fault (core
+  configuration), and each was measured on the extracted core (ripple bench, tt first, then the
+  five corners).
+  1. First cut, Cs to the right of the switches and the gate resistors beyond it, each switch's
+     source on V1, rt, g10 or vbo so that those nodes leave the row away from the gates: 155.5 uV
+     at tt, 128 to 187 uV over the corners.
+  2. The plates of Cs on the lowest tracks, with a supply track above them, and each switch's
+     drain pin moved away from the next gate: 149.9 uV at tt.
   3. The refresh devices lifted to the tops of their rows, so that their gate and drain stubs are
-     short, the clamp diodes moved to the far end of the top row, away from the refresh devices,
-     and the shield tracks run on to the gate resistors: 66.7 uV at tt, 57.8 to 78.9 uV over the
-     corners. The overload recovery at ss_cold came to 39.95 us, and the phase margin at gain 1,
-     125 pF, ff_hot to 51.4 deg against 50.5 deg.
+     short, the clamp diodes moved to the far end of the top row, and the shield tracks run on to
+     the gate resistors: 66.7 uV at tt, 57.8 to 78.9 uV over the corners.
+  4. Supply wires in the free slots beside each gate track, and the refresh spines kept away
+     from Cs: 69.5 uV at tt.
+  5. Cs between the amplifier and the switches, so that the gate and phase nets run away from it,
+     with the precharge inverters next to the switches: 26.3 uV at tt, 23.2 to 31.5 uV.
+  6. The PMOS gates' resistors nearer than the NMOS gates', so that the two gates of a pair get
+     about the same length of track: 12.6 uV at tt, 9.2 to 26.2 uV (sign-off run of this
+     drawing). The row stays open, see the refresh ripple above.
 
-  What sets the kick is the difference of a node's couplings to the two nets of a complementary
-  pair (phshare and shareb, gsn and gsp, phpre and preb, gpn and gpp), not each coupling alone.
-  In the first drawing rt couples by 0.79 fF to phshare and 0.79 fF to gsp, and those largely
-  cancel. We deleted couplings from copies of the extracted netlist and ran the ripple deck at tt
-  in the same run folder. The first drawing's netlist there gives 20.2 uV.
+  What moves out is the charge that reaches the floating plates of Cs, or V1 and g10, as a common
+  mode, and the order in which the two switches of a pair open. We deleted couplings from copies of
+  the extracted netlist and ran the ripple deck at tt in the same run folder, where the first
+  drawing's netlist gives 20.2 uV.
   - First cut: deleting the refresh nets' couplings to the plates gave 149.7 uV, to rt, V1, g10,
     out and vbo 105.9 uV, and both 24.2 uV.
-  - Third cut: 54.1 uV, 54.2 uV and, with r1 and s8 as well, 35.5 uV.
+  - Fifth cut, first with the share inverters next to the switches (78.8 uV): deleting every
+    coupling of the refresh nets other than to vss gave 7.8 uV. With those inverters 8 um away
+    (39.0 uV), deleting the 0.04 fF from phshare to each plate gave 24.3 uV.
+  - Fifth cut as listed (26.3 uV): 1.3 fF more on gsn and 1.2 fF more on gpn gave 18.5 uV, and
+    4.8 and 4.4 fF gave 6.6 uV at tt but still 27.4 uV at ff_cold. The gate nets' loads set which
+    switch of a pair opens last.
 
-  So 35 uV of the third cut comes from something other than these couplings. Candidates not yet
-  tried are the switches' swapped drain and source, the plates' smaller capacitance (8.9 and
-  6.6 fF against 13.5 and 10.3 fF) and the gate nets' loads. The coupling table of both drawings
-  is below.
+  A node's couplings to the two nets of a complementary pair (phshare and shareb, gsn and gsp,
+  phpre and preb, gpn and gpp) cancel where they are equal. In the first drawing rt couples by
+  0.79 fF to phshare and 0.79 fF to gsp, and those largely cancel, which is why its figure was
+  lower than its couplings suggest.
+- **Second operating point.** With the compact core the overload bench's operating point, with KLU,
+  failed every stepping method and fell back on a solution with V1 at 1.38 V and 1 mA from vdd at
+  ss_cold. The run then took its idle reference while the current still settled, and reported
+  39.95 us. The default solver finds the right point (V1 at 2.14 V, 69 uA), so the overload and
+  long-overload benches no longer use KLU. The ss_cold run took 129 s of wall time without it,
+  beside a sign-off run, and gave 22.0 us.
 
 ## Extracted couplings
 
 `make couplings` lists the largest extracted couplings into the sensitive nodes, from the core
 configuration's extracted netlist (capacitance only, as Magic extracts it). The table below was
 printed by `layout/couplings.py --top 3 --before` with the first drawing's netlist (Before) and
-the third cut of the compact drawing (After), both from `signoff run signoff/cuedrive_core.toml`.
+the compact drawing as signed off (After), both from `signoff run signoff/cuedrive_core.toml`.
 
 | Node | Other net | Before (fF) | After (fF) |
 |---|---|---|---|
-| rt | ground (vss) | 3.459 | 1.977 |
-| rt | r1 | 3.733 | 1.213 |
-| rt | vdd | 1.846 | 3.567 |
-| rt | out | 0.119 | 2.850 |
-| rt | vbo | 0.281 | 2.091 |
-| rt | v1 | 1.305 | 0.994 |
-| v1 | ground (vss) | 17.403 | 16.639 |
-| v1 | vdd | 5.963 | 8.651 |
-| v1 | r1 | 6.838 | 4.673 |
-| v1 | g10 | 2.957 | 4.552 |
-| g10 | ground (vss) | 21.572 | 17.505 |
-| g10 | v1 | 2.957 | 4.552 |
-| g10 | out | 2.945 | 0.738 |
-| g10 | vbo | 2.329 | 2.242 |
-| g10 | pr1 | 0.732 | 1.576 |
-| out | ground (vss) | 10.480 | 8.761 |
-| out | v1 | 2.443 | 3.627 |
-| out | vdd | 3.238 | 3.110 |
-| out | g10 | 2.945 | 0.738 |
-| out | rt | 0.119 | 2.850 |
+| rt | ground (vss) | 3.459 | 2.254 |
+| rt | vdd | 1.846 | 6.615 |
+| rt | r1 | 3.733 | 0.908 |
+| rt | out | 0.119 | 2.902 |
+| rt | vbo | 0.281 | 2.070 |
+| rt | v1 | 1.305 | 1.624 |
+| v1 | ground (vss) | 17.403 | 16.648 |
+| v1 | vdd | 5.963 | 8.804 |
+| v1 | r1 | 6.838 | 4.697 |
+| v1 | g10 | 2.957 | 4.515 |
+| g10 | ground (vss) | 21.572 | 17.900 |
+| g10 | v1 | 2.957 | 4.515 |
+| g10 | out | 2.945 | 0.723 |
+| g10 | vbo | 2.329 | 1.135 |
+| g10 | pr1 | 0.732 | 1.110 |
+| out | ground (vss) | 10.480 | 8.788 |
+| out | v1 | 2.443 | 3.645 |
+| out | vdd | 3.238 | 3.085 |
+| out | g10 | 2.945 | 0.723 |
+| out | rt | 0.119 | 2.902 |
 | out | s8 | 2.545 | 2.622 |
-| vbo | ground (vss) | 7.424 | 6.743 |
-| vbo | g10 | 2.329 | 2.242 |
-| vbo | rt | 0.281 | 2.091 |
-| vbo | v1 | 2.089 | 0.635 |
-| vbo | pr2 | 0.905 | 2.010 |
-| vbo | pr3 | 0.923 | 0.752 |
-| csv | ground (vss) | 8.537 | 4.140 |
+| vbo | ground (vss) | 7.424 | 9.437 |
+| vbo | g10 | 2.329 | 1.135 |
+| vbo | v1 | 2.089 | 0.853 |
+| vbo | pr2 | 0.905 | 2.088 |
+| vbo | rt | 0.281 | 2.070 |
+| vbo | rtc | 0.644 | 1.819 |
+| vbo | pr3 | 0.923 | 0.755 |
+| csv | ground (vss) | 8.537 | 3.082 |
+| csv | vdd | 1.567 | 4.467 |
 | csv | csg | 2.199 | 1.272 |
-| csv | vdd | 1.567 | 1.701 |
 | csv | s8 | 0.711 | - |
-| csv | preb | 0.025 | 0.346 |
-| csg | ground (vss) | 6.307 | 4.109 |
+| csv | g10 | - | 0.626 |
+| csg | ground (vss) | 6.307 | 5.724 |
 | csg | csv | 2.199 | 1.272 |
 | csg | s8 | 1.059 | - |
 | csg | out | 0.488 | - |
-| csg | gsn | 0.018 | 0.215 |
-| csg | gpn | 0.017 | 0.133 |
+| csg | vdd | - | 0.255 |
+| csg | gpn | 0.017 | 0.172 |
 | s8 | ground (vss) | 29.586 | 23.907 |
 | s8 | s7 | 1.373 | 3.373 |
 | s8 | out | 2.545 | 2.622 |
@@ -270,17 +308,25 @@ the third cut of the compact drawing (After), both from `signoff run signoff/cue
 
 The second table gives, for the same two netlists, each node's coupling to the first net of a
 complementary refresh pair less its coupling to the second, in fF (first drawing / compact
-drawing). It was computed from the same netlists by a one-off Python script that is not in the project.
+drawing), and the third each gate net's total extracted capacitance. Both were computed from the
+same netlists by a one-off Python script that is not in the project.
 
 | Node | phshare - shareb | gsn - gsp | phpre - preb | gpn - gpp |
 |---|---|---|---|---|
-| rt | +0.75 / +0.06 | -0.79 / +0.00 | +0.03 / -0.01 | -0.00 / -0.02 |
-| v1 | +0.03 / -0.01 | -0.52 / -0.02 | +0.00 / -0.02 | -0.06 / +0.00 |
-| g10 | +0.01 / +0.01 | +0.37 / +0.02 | +0.00 / +0.00 | +0.02 / -0.03 |
-| out | +0.00 / +0.01 | +0.00 / +0.00 | +0.00 / +0.00 | -0.73 / +0.00 |
-| vbo | +0.02 / +0.00 | +0.50 / +0.00 | +0.00 / -0.01 | +0.50 / +0.02 |
-| csv | +0.01 / -0.00 | -0.02 / -0.19 | -0.00 / -0.19 | -0.02 / -0.08 |
-| csg | +0.00 / +0.04 | +0.02 / +0.22 | +0.00 / +0.03 | +0.02 / +0.13 |
+| rt | +0.75 / +0.00 | -0.79 / +0.00 | +0.03 / +0.00 | -0.00 / -0.02 |
+| v1 | +0.03 / +0.00 | -0.52 / -0.02 | +0.00 / +0.00 | -0.06 / +0.00 |
+| g10 | +0.01 / +0.00 | +0.37 / +0.02 | +0.00 / +0.00 | +0.02 / +0.00 |
+| out | +0.00 / +0.00 | +0.00 / +0.00 | +0.00 / +0.00 | -0.73 / +0.00 |
+| vbo | +0.02 / +0.00 | +0.50 / +0.00 | +0.00 / +0.00 | +0.50 / +0.02 |
+| csv | +0.01 / +0.00 | -0.02 / -0.11 | -0.00 / +0.04 | -0.02 / -0.17 |
+| csg | +0.00 / +0.00 | +0.02 / +0.10 | +0.00 / +0.03 | +0.02 / +0.17 |
+
+| Gate net | First drawing (fF) | Compact drawing (fF) |
+|---|---|---|
+| gsn | 2.94 | 7.54 |
+| gsp | 4.83 | 6.35 |
+| gpn | 3.97 | 7.51 |
+| gpp | 5.48 | 6.24 |
 
 ## Simulator and co-simulation notes
 
@@ -556,10 +602,14 @@ reason, and the sign-off run prints it after its verdict.
 - The refresh ripple misses its row (above). The transfer and sequence benches average over whole
   refresh periods, so its kicks do not enter their gain figures.
 - An overload still moves Cb by tens to hundreds of mV through the plate parasitics of Cs, most at
-  ss_cold, and the refresh takes it back. Placing Cs beside its switches would shorten the plate
-  wiring, which is most of that parasitic.
+  ss_cold, and the refresh takes it back. With Cs beside its switches the plates carry 10.5 and
+  7.7 fF against 13.5 and 10.3 fF, and ss_cold still takes 22.0 us against the row's 20 us.
 - The phase margin at gain 1, 125 pF, on the extracted core is close to its row at ff_hot, because
-  the core's wiring adds capacitance on V1 and g10. Shorter V1 and g10 tracks are the first lever.
+  the core's wiring adds capacitance on V1 and g10. The compact core takes g10 from 36.0 to
+  29.8 fF but V1 from 43.8 to 45.3 fF, and gives 51.3 deg against 50.5 deg, short of the 53 deg
+  that the layout aimed at. V1's tracks to Cb's tab, Cp1 and the V1 switch are the next lever.
+- The compact core is 11,804 um2, against the 10,000 um2 aimed at. The gate resistors' column and
+  the gaps that keep the phase nets away from Cs take most of the difference.
 - Clocked runs with the phase stand-in stopped on a collapsed time step when a step landed inside
   a refresh edge (simulator notes, steps onto an edge). With breakpoints ahead of every edge and
   a step limit in each clocked bench, every run of the sign-off run finishes; a new clocked bench
