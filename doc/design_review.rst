@@ -319,25 +319,27 @@ names.
        dummies on the opposite edge, are the next case. The ripple row stays listed with its best
        figure.
      - Row refresh_ripple at every corner; settle_g1 at every corner.
-     - Not met (listed). On the extracted core the ripple is 20.1 uV at tt, 17.1 uV at ss_cold,
-       17.5 uV at ss_hot, 30.2 uV at ff_hot and 44.2 uV at ff_cold; settle_g1 holds at every
-       corner, 0.67 us at worst (ss_hot).
+     - Not met (listed). On the extracted compact core the ripple is 12.7 uV at tt, 16.1 uV at
+       ss_cold, 21.0 uV at ss_hot, 26.2 uV at ff_cold and 9.2 uV at ff_hot; settle_g1 holds at every
+       corner, 0.67 us at worst (ss_hot). On the schematic the scheme gives 14.2 uV at ss_cold and
+       15.5 uV at ff_hot; both PMOS switches in an n-well tied to rt bring that under 5.1 uV on the
+       schematic, not built yet (design notes, refresh ripple).
    * - DR24
      - With the complements made inside the core, each phase line that couples into V1 or g10
        adds several units of charge against the fraction of one unit that the PMOS length trims,
        so the extracted core loses the balance.
      - high
-     - The gate resistors are folded beside the switches, so the gate nets after them need no spine;
-       the gate nets keep a free track on each side; the refresh nets take the lowest tracks of each
-       channel and V1, g10 and the plates the highest; each refresh switch's drain to V1 or g10
-       sits beside a quiet gate. The coupling of every refresh net to V1 and g10, other than a switch's
-       own gate to its own drain, came to at most 0.06 fF in the extraction, above the 0.01 fF that
-       the reading asked for.
+     - In the compact core Cs stands between the amplifier and the refresh switches, and the gate
+       and phase nets run the other way to the gate resistors. Each switch has its source on V1, rt,
+       g10 or vbo, the plates take the lowest tracks under a supply track, every gate track has supply
+       wires beside it, and the PMOS and NMOS gates of a pair get about the same length of track. The
+       couplings of the refresh nets to rt, V1, g10, out and vbo came to at most 0.02 fF in the
+       extraction, and to the plates at most 0.17 fF, each switch's gate to its own plate.
      - Rows refresh_ripple and settle_g1 on the extracted core at every corner; the coupling
        figures of the extracted netlist (design notes).
-     - Partly met. The couplings came to at most 0.06 fF, not 0.01 fF, and the extracted core's
-       ripple (20.1 uV at tt) is five times the schematic's (4.2 uV); zeroing the refresh nets'
-       couplings to rt in a copy of the extracted netlist gave 11.9 uV at tt (design notes).
+     - Partly met. The couplings into V1 and g10 came to 0.02 fF, not 0.01 fF, and the extracted
+       compact core's ripple (12.7 uV at tt) is four times the schematic's (3.2 uV). One fF of
+       unequal load on the gate nets moves it by 5 to 12 uV (design notes, a compact core).
    * - DR25
      - Ripple figures of a few microvolts lie near the solver's own tolerance on out, and an error
        that repeats every refresh period would count as ripple.
