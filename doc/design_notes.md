@@ -125,12 +125,16 @@ from the same run, averaged over whole refresh periods.
   follow the device order. Units of twice the area throughout cut that to 0.086% but left 44.9 deg
   of phase margin and 9.8 dB of gain margin at gain 2, ff_cold, 125 pF on the extracted core,
   because the taps' substrate capacitance costs margin in the middle of the ladder and almost none
-  next to vmid. The bottom section is now four units, two legs of two. The worst of the 30 samples
-  at that crossing is 0.063% on the schematic core and 0.065% on the extracted core, for 0.14 deg
-  of phase margin (dc_gain bench with 30 samples, the mismatch row of `make crossings`). At ff_hot,
-  a sign-off corner, the worst sample still reaches 0.129% on the extracted core, because the
-  nominal error there is already 0.064%, from the loop gain at 3.6 V and 125 C. That case is
-  listed.
+  next to vmid. A bottom section of four units, two legs of two, gave 0.063% on the schematic core
+  and 0.065% on the extracted core at that crossing, for 0.14 deg of phase margin (dc_gain bench
+  with 30 samples, the mismatch row of `make crossings`). It is kept on the branch wip-ladder and
+  not built. With it the co-simulated start-up run at ff_hot stopped on a collapsed time step at a
+  share edge, and 30 fF instead of 10 fF on the buffer inputs moved the stop to the start-up run at
+  ff_cold and left the ramp run at ff_hot stopping (copies of the sign-off runs). Those benches
+  need a steadier time step first. At ff_hot, a sign-off corner, the worst of the 30 samples is
+  0.180% on the extracted core with the present ladder and 0.129% with the four-unit section,
+  because the nominal error there is already 0.064%, from the loop gain at 3.6 V and 125 C. Both
+  cases are listed.
 
 - **Refresh ripple (open).** Each share moves out at gain 8 by about 0.5 mV for a few hundred
   nanoseconds, 116 uV rms at tt against the 10 uV row (ripple bench, schematic). When the g10
