@@ -30,30 +30,30 @@ Every figure below comes from the sign-off run of this change (`signoff run sign
 
 | Row | Limit | tt | Worst corner | Bench, view |
 |---|---|---|---|---|
-| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 58.4 deg (125 pF) | 50.5 deg, ff_hot 125 pF | loop, extracted core |
-| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.8 dB (75 pF) | 16.2 dB, ff_cold 75 pF | loop, extracted core |
-| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.03 MHz | 2.58 MHz, ss_hot | loop, extracted core |
-| Phase margin, gains 2, 4, 8 | at least 50 deg | 61.6 deg (gain 2, 125 pF) | 53.5 deg, ff_cold gain 2 | loop, extracted core |
-| Gain margin, gains 2, 4, 8 | at least 10 dB | 13.9 dB (gain 2, 125 pF) | 12.0 dB, ff_cold gain 2 | loop, extracted core |
-| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh running at 50 MHz | at most -70 dBc | -111.4 dBc | -92.3 dBc, ff_hot | thd, extracted core |
-| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch; `make thd-clocked` runs it clocked) | at most -80 dBc | -132.9 dBc | -110.6 dBc, ff_hot | thd, extracted core |
+| Phase margin, gain 1, 75 and 125 pF | at least 50 deg | 59.4 deg (125 pF) | 51.3 deg, ff_hot 125 pF | loop, extracted core |
+| Gain margin, gain 1, 75 and 125 pF | at least 10 dB | 16.7 dB (75 pF) | 16.1 dB, ff_cold 75 pF | loop, extracted core |
+| Unity-gain frequency, 100 pF | at least 2.5 MHz (4 MHz stretch) | 4.06 MHz | 2.59 MHz, ss_hot | loop, extracted core |
+| Phase margin, gains 2, 4, 8 | at least 50 deg | 62.2 deg (gain 2, 125 pF) | 54.2 deg, ff_cold gain 2 | loop, extracted core |
+| Gain margin, gains 2, 4, 8 | at least 10 dB | 14.0 dB (gain 2, 125 pF) | 12.1 dB, ff_cold gain 2 | loop, extracted core |
+| THD, 5 kHz, 2 Vpp, gain 4, 100 pF, refresh running at 50 MHz | at most -70 dBc | -111.9 dBc | -92.7 dBc, ff_hot | thd, extracted core |
+| THD, 1 kHz, 1 Vpp, gain 1, refresh stopped (stretch; `make thd-clocked` runs it clocked) | at most -80 dBc | -133.1 dBc | -111.2 dBc, ff_hot | thd, extracted core |
 | Dynamic range, gain 1, 10 Hz to 100 kHz | at least 80 dB | 84.0 dB | 81.3 dB, ss_hot | noise, extracted core |
-| Settling to 0.1 %, 0.8 to 1.8 V step, refresh running | at most 2 us | 0.50 us | 0.68 us, ss_hot | step, extracted core |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.95 mV | (tt only) | offset, extracted core |
-| Supply current, 3.3 V, 27 C | at most 120 uA | 62.9 uA | (tt only) | idd, extracted core |
-| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0055 % | 0.091 %, ss_hot | transfer, extracted core |
-| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.012 % | (tt only) | sequence, logic in co-simulation, extracted core |
-| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.7 us, ff_hot | startup, logic in co-simulation, extracted core |
+| Settling to 0.1 %, 0.8 to 1.8 V step, refresh running | at most 2 us | 0.50 us | 0.67 us, ss_hot | step, extracted core |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.37 mV | (tt only) | offset, extracted core |
+| Supply current, 3.3 V, 27 C | at most 120 uA | 63.0 uA | (tt only) | idd, extracted core |
+| Worst gain error, gains 1 to 8, through shifters and switches | at most 0.1 % | 0.0046 % | 0.089 %, ss_hot | transfer, extracted core |
+| Worst settled gain error with the control logic in co-simulation | at most 0.1 % | 0.011 % | (tt only) | sequence, logic in co-simulation, extracted core |
+| Reset release to output and supply current settled | at most 100 us | 10.6 us | 10.6 us, ss_hot | startup, logic in co-simulation, extracted core |
 | Gain error at DC, every gain, project row | at most 0.1 % | 0.0030 % | 0.064 %, ff_hot | dc_gain, extracted core |
-| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 0.80 % (falling) | 1.9 %, ss_hot falling | supply_step, extracted core |
-| The same with a 5 kHz sine on the input, project row | within 10 % | 0.67 % | 1.3 %, ss_hot | supply_step, extracted core |
-| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.005 % | 0.023 %, ss_hot | low_input_hold, extracted core |
-| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.15 % | 0.71 %, ss_cold | long_overload, extracted core |
-| Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.088 % | 0.088 %, tt and ff_hot | ramp, logic in co-simulation, extracted core |
-| Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.6 us | 22.7 us at ss_cold, not met; listed | overload, extracted core |
-| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 20.2 uV, not met | 43.2 uV, ff_cold; listed | ripple, extracted core |
+| Supply current 35 us after a 0.3 V supply step, both ways, refresh at 25 MHz, project row | within 10 % | 0.83 % (falling) | 2.0 %, ss_hot falling | supply_step, extracted core |
+| The same with a 5 kHz sine on the input, project row | within 10 % | 0.70 % | 1.4 %, ss_hot | supply_step, extracted core |
+| Supply current after power-up with inp at 0 V, project row | within 10 % | 0.00003 % | 0.035 %, ss_hot | low_input_hold, extracted core |
+| Supply current after 100 us of overload at gain 8, project row | within 10 % | 0.085 % | 0.75 %, ss_cold | long_overload, extracted core |
+| Supply current 35 us after a 1 ms ramp, project row | within 10 % | 0.068 % | 0.14 %, ff_hot | ramp, logic in co-simulation, extracted core |
+| Overload recovery, 20 us at gain 8, project row | at most 20 us | 8.0 us | 22.0 us at ss_cold, not met; listed | overload, extracted core |
+| Refresh ripple on out, gain 8, refresh at 50 MHz, project row | at most 10 uV rms | 12.7 uV, not met | 26.2 uV, ff_cold; listed | ripple, extracted core |
 | THD floor on the ladder alone, project row | at most -110 dBc | -124.7 dBc | -124.7 dBc, ss_hot | thd_floor, ladder schematic alone |
-| Model THD against the transistors' THD, 5 kHz, 2 Vpp, gain 4, 100 pF | within 3 dB | 0.002 dB | 0.58 dB, ss_cold | model, model against extracted core |
+| Model THD against the transistors' THD, 5 kHz, 2 Vpp, gain 4, 100 pF | within 3 dB | 0.023 dB | 0.59 dB, ss_cold | model, model against extracted core |
 | Fitted gain-bandwidth of the model, gain 1, 100 pF, project row | at least 2.5 MHz | 4.25 MHz | 2.67 MHz, ss_hot | model, fitted to the extracted core |
 | Failures of the logic's testbench at 50, 33.3 and 25 MHz | none | 0 | (no corner) | rtl, RTL in Icarus |
 | Outputs unknown after reset | none | 0 | (no corner) | rtl, RTL in Icarus |
@@ -61,7 +61,7 @@ Every figure below comes from the sign-off run of this change (`signoff run sign
 | Hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | | 0.52 ns slow, 0.10 ns fast | flow, routed block |
 | Violations after detailed routing | none | | 0 | flow, routed block |
 
-The rows that are not met are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, and the ladder's mismatch at one crossing (doc/crossings.md). The causes and the four attempts at each are in doc/design_notes.md. The logic's block is 4,378 um2 of standard cells in a core of 7,679 um2; its rules and results are in doc/logic.md, and the model's in doc/model.md.
+The rows that are not met are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, and two mismatch cases of the gain error at DC, at one crossing (doc/crossings.md) and at ff_hot. The causes and the attempts at each are in doc/design_notes.md. The logic's block is 4,378 um2 of standard cells in a core of 7,679 um2; its rules and results are in doc/logic.md, and the model's in doc/model.md.
 
 ### Supply current
 
@@ -82,10 +82,10 @@ From 30 fixed-seed mismatch samples at tt, each in the run and view named beside
 
 | Figure | Run | Spread |
 |---|---|---|
-| Input offset | row offset_sigma of the CI run, extracted core | sigma 1.95 mV |
+| Input offset | row offset_sigma of the CI run, extracted core | sigma 1.37 mV; 1.95 mV on the first drawing, whose netlist listed the devices in another order, so that the same seeds drew other samples |
 | Offset by matched group | `make offset-breakdown`, schematic core | input pair 0.80 mV, sinks M7 M8 0.68 mV, R1 R2 0.44 mV, mirror 0.86 mV, the rest under 0.02 mV each; all devices together 1.95 mV |
 | Supply current with the refresh running at 50 MHz | `signoff sim signoff/cuedrive.toml idd --corner tt --samples 30`, extracted core | 54.0 to 71.3 uA, sigma 4.72 uA (7.5 % of 62.9 uA) |
-| Gain error at DC, gain 8 (the ladder's units) | `signoff sim signoff/cuedrive.toml dc_gain --corner tt --samples 30` before the core was drawn | sigma 0.025 %, worst 0.092 % |
+| Gain error at DC, gain 8 (the ladder's units) | `signoff sim signoff/cuedrive.toml dc_gain --corner tt --samples 30` before the core was drawn; the same with the drawn core in the ladder study (design notes, ladder mismatch) | sigma 0.025 %, worst 0.092 %; worst 0.108 % on the extracted core, one of 30 over 0.1 % |
 
 The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every device drawn at once. Each group draws its own 30 samples, so each sigma carries about 13 % of sampling error, which does not cover the whole gap.
 
@@ -149,12 +149,14 @@ Timed on this 8-core machine:
 | Run | Time |
 |---|---|
 | `make typical` from a fresh clone, with its Python packages and builds, benches side by side | 3.4 min wall |
-| Whole `.ci/run` on a clean clone with an empty HOME, builds, tests and both sign-off runs | 24.5 min wall (1,467 s) |
-| `signoff run signoff/cuedrive.toml` within it: the driver's benches, then the planted faults | 20 min and 4 min |
-| Run-minutes of that sign-off run, every bench, corner, sample and fault added up | 139 |
-| Longest single run: ramp at ff_cold (1 ms with the logic in co-simulation) | 9.6 min |
+| Whole `.ci/run` on a clean clone with an empty HOME, builds, tests and both sign-off runs | 21.1 min wall (1,263 s) |
+| `signoff run signoff/cuedrive.toml` within it: the driver's benches, then the planted faults | 16.5 min and 4 min |
+| Run-minutes of that sign-off run, every bench, corner, sample and fault added up | 118 |
+| Longest single run: ramp at ff_cold (1 ms with the logic in co-simulation) | 7.6 min |
 | One thd run at gain 4, 5 kHz, refresh running | 2.0 to 3.6 min a corner |
 | Clocked THD of the stretch case, tt and ff_hot side by side (`make thd-clocked`) | 10.1 min |
+
+The table below is the record of the cost cut, on the first drawing. On the compact core, `python3 doc/run_cost.py` gives 117.8 run-minutes for the CI run above, with the overload benches on the default solver (design notes, second operating point).
 
 The run-minutes of each bench, from `python3 doc/run_cost.py` on the out folders of the last sign-off run before the cost was cut (`signoff run -j 5` beside other studies, 133 minutes of wall time) and of the clean-clone CI run of this change:
 
