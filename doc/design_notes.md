@@ -612,6 +612,10 @@ reason, and the sign-off run prints it after its verdict.
   the core's wiring adds capacitance on V1 and g10. The compact core takes g10 from 36.0 to
   29.8 fF but V1 from 43.8 to 45.3 fF, and gives 51.3 deg against 50.5 deg, short of the 53 deg
   that the layout aimed at. V1's tracks to Cb's tab, Cp1 and the V1 switch are the next lever.
+- Margins at their worst corner in the CI run of the compact core, against what the layout aimed
+  at: phase margin at gain 1, 125 pF, 51.3 deg at ff_hot (aim 53 deg); unity-gain frequency at
+  100 pF, 2.59 MHz at ss_hot (aim 2.75 MHz); dynamic range 81.3 dB at ss_hot (aim 82 dB). None of
+  the three aims is reached; the rows themselves are met.
 - The compact core is 11,804 um2, against the 10,000 um2 aimed at. The gate resistors' column and
   the gaps that keep the phase nets away from Cs take most of the difference.
 - Clocked runs with the phase stand-in stopped on a collapsed time step when a step landed inside
