@@ -2,8 +2,6 @@
 
 The five sign-off corners pair slow transistors with a low supply and slow passives, and fast ones with a high supply and fast passives. Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges also allow, by `make crossings` (configuration mk/crossings.toml, which adds these corners to signoff/cuedrive.toml).
 
-The runs below were made with the first refresh scheme, before the paired refresh edges and the two-clock precharge. They have not been run again since.
-
 | Corner | MOS | Supply | Temperature | Passives | vddd |
 |---|---|---|---|---|---|
 | x_ss_cold_3v6 | ss | 3.6 V | -40 C | worst | 1.32 V |
@@ -13,18 +11,19 @@ The runs below were made with the first refresh scheme, before the paired refres
 | x_sf | sf | 3.6 V | -40 C | worst | 1.08 V |
 | x_fs | fs | 3.0 V | -40 C | best | 1.32 V |
 
-The benches are the loop (core, bias, ladder and gates), the DC gain (ladder and gates at DC, also over 30 mismatch samples), the transfer (every level shifter flipping, through sg13g2 buffers) and the supply step (the refresh at 25 MHz, both ways, with and without a 5 kHz sine). The run used the schematic core, before it was drawn, and the V1 clamp changed while it ran (below), so the DC gain at two corners was run again on the drawn core.
+The benches are the loop (core, bias, ladder and gates), the DC gain (ladder and gates at DC), the transfer (every level shifter flipping, through sg13g2 buffers) and the supply step (the refresh at 25 MHz, both ways, with and without a 5 kHz sine). The runs below were made by `make crossings` on the compact core, extracted, with the refresh as built. The same command runs the mismatch row at x_ss_passives_best, 30 samples of the dc_gain bench.
 
 | Corner | PM gain 1 | GM gain 1 | UGF, 100 pF | PM gains 2 to 8 | GM gains 2 to 8 | DC gain error | Transfer gain error | Supply step |
 |---|---|---|---|---|---|---|---|---|
-| x_ss_cold_3v6 | 68.5 deg | 16.0 dB | 5.22 MHz | 64.2 deg | 13.2 dB | 0.0021 % | 0.00091 % | 3.6 % |
-| x_ff_hot_3v0 | 54.9 deg | 17.8 dB | 3.23 MHz | 61.6 deg | 15.3 dB | 0.170 %, then 0.047 % | 0.096 % | 4.0 % |
-| x_ss_passives_best | 56.4 deg | 17.1 dB | 3.19 MHz | 63.1 deg | 15.3 dB | 0.0098 % | 0.011 % | 4.9 % |
-| x_ff_passives_worst | 70.3 deg | 15.3 dB | 5.59 MHz | 64.1 deg | 12.9 dB | 0.0025 % | 0.00099 % | 2.7 % |
-| x_sf | 69.7 deg | 15.4 dB | 5.46 MHz | 64.3 deg | 13.0 dB | 0.0022 % | 0.0010 % | 3.1 % |
-| x_fs | 59.3 deg | 15.8 dB | 6.13 MHz | 58.7 deg | 12.7 dB | 0.0027 % | 0.0012 % | 1.5 % |
+| x_ss_cold_3v6 | 64.4 deg | 16.3 dB | 5.15 MHz | 62.0 deg | 13.0 dB | 0.0021 % | 0.0023 % | 0.71 % |
+| x_ff_hot_3v0 | 50.9 deg | 17.6 dB | 3.14 MHz | 58.4 deg | 15.0 dB | 0.047 % | 0.035 % | 1.0 % |
+| x_ss_passives_best | 51.2 deg | 17.3 dB | 3.03 MHz | 59.0 deg | 15.1 dB | 0.0098 % | 0.019 % | 1.3 % |
+| x_ff_passives_worst | 64.9 deg | 15.9 dB | 5.50 MHz | 61.4 deg | 12.7 dB | 0.0025 % | 0.0021 % | 0.58 % |
+| x_sf | 64.3 deg | 16.0 dB | 5.36 MHz | 61.5 deg | 12.7 dB | 0.0022 % | 0.0022 % | 0.64 % |
+| x_fs | 53.9 deg | 16.4 dB | 5.86 MHz | 55.0 deg | 12.4 dB | 0.0027 % | 0.0021 % | 0.52 % |
 
-- Every level shifter flipped at every crossing, sf and fs included, and every stability row and the supply-step rows held.
-- Fast and hot at 3.0 V missed the DC gain error: 0.170 % at gain 8, 0.27 % at worst over mismatch. The V1 clamp's diodes (W 10 um, L 0.5 um) leaked into V1 at 125 C and halved the first stage's gain. They were cut to W 2 um, L 1 um, and the same corner then gave 0.047 % on the drawn core (`signoff sim mk/crossings.toml dc_gain --corner x_ff_hot_3v0`). The DC gain row of the sign-off run holds the mended clamp at every corner; the crossing itself stays outside CI.
-- Over 30 mismatch samples the DC gain error at gain 8 reached 0.101 % at x_ss_passives_best, from the ladder's units. The function rows judge the nominal circuit, and this case is listed here: a ladder of larger units would hold it.
-- The UGF stretch row of 4 MHz is missed at the two hot crossings (3.23 and 3.19 MHz), as at the hot sign-off corners.
+- Every stability row, the DC gain error, the transfer gain error and the supply-step rows held at every crossing, sf and fs included. The supply-step column is the worst of both directions and the sine case.
+- The lowest phase margins are at the two hot crossings with fast or best passives, 50.9 deg at x_ff_hot_3v0 and 51.2 deg at x_ss_passives_best, close to the 50 deg row, as at ff_hot in the sign-off run.
+- The UGF stretch row of 4 MHz is missed at the two hot crossings (3.14 and 3.03 MHz), as at the hot sign-off corners.
+- Over 30 mismatch samples the DC gain error at gain 8 reached 0.115 % at x_ss_passives_best (2 of 30 over 0.1 %), from the ladder's units. The function rows judge the nominal circuit, and this case stays listed. A bottom section of four units gave 0.065 % but is not built (design notes, ladder mismatch).
+- An earlier run, with the first refresh scheme and the schematic core, had found the V1 clamp's leakage at x_ff_hot_3v0 (0.170 % of DC gain error), which the smaller clamp diodes mended.
