@@ -480,7 +480,8 @@ every row at every corner, every sample count and every planted fault.
 - **KLU.** KLU gives the same transient about 25% faster, but in the benches with a reference
   driver it sent the operating point to a transient one and gave wrong starting states (supply
   step at ss_hot, falling: 0.78% in place of 1.92%), so only overload, long_overload and transfer
-  use it.
+  used it. With the compact core it did the same to the overload benches (second operating point,
+  above), so only transfer uses it now.
 - **Start-up reference.** At reltol 1e-3 each edge's current spike is resolved by a few steps, so
   the period averages of the settled reference driver scatter by 0.1 to 0.3% (106 nA at tt and
   229 nA at ff_cold against the 63 and 86 nA of the check), and the run gave no figure. Tighter
