@@ -43,8 +43,8 @@ SPINE_PITCH = 0.8
 CAPACITOR_GAP = 3.6
 REFRESH_GAP = 3.0
 CS_MARGIN = 2.1  # from Cs's MIM edge to the devices on either side
-SWITCH_GAP = 3.0
-INVERTER_GAP = 5.0  # the phase inputs kick both plates of Cs alike, so they keep well away  # keeps a plate's stub away from the next switch's gate stub
+SWITCH_GAP = 3.0  # keeps a plate's stub away from the next switch's gate stub
+INVERTER_GAP = 5.0  # the phase inputs kick both plates of Cs alike, so they keep well away
 SWITCH_JOG = 2.0
 
 PORTS = "vdd vss inp inn out vbp vbpc vbnc vbn vbo phshare phpre".split()
@@ -120,10 +120,10 @@ def input_pair():
 # below it, and the pseudo-resistors' midpoints close it.
 # The refresh devices close each of the two rows that hold them, beyond Cs, which stands in the gap
 # between them and the amplifier. The switches face Cs and the inverters follow, so that the gate
-# and phase nets run away from Cs to the gate resistors at the far end. Each switch has its source on V1, rt,
-# g10 or vbo, so that those nodes leave the row on the side away from the gates and plates, and
-# the refresh devices are lifted to the row's top, so that only supplies, V1, rt, g10 and vbo run
-# the long way down.
+# and phase nets run away from Cs to the gate resistors at the far end. Each switch has its source
+# on V1, rt, g10 or vbo, so that those nodes leave the row on the side away from the gates and
+# plates, and the refresh devices are lifted to the row's top, so that only supplies, V1, rt, g10
+# and vbo run the long way down.
 ROWS = [
     Row("n", [
         dummy("n", 6, 1, "vss"),
