@@ -207,7 +207,7 @@ change on the extracted core at all five corners unless a row names another run.
        at a twelfth to a sixteenth of their width.
      - Mismatch runs of the idd bench (30 seeds, outside CI) and row offset_sigma.
      - Met for the idd row. Over 30 fixed-seed samples at tt with the refresh running, the supply
-       current ranges from 54.0 to 71.3 uA, sigma 4.72 uA (signoff sim of the idd bench with 30
+       current ranges from 52.2 to 75.2 uA, sigma 5.45 uA (signoff sim of the idd bench with 30
        samples, extracted core, outside CI), all under the 120 uA row. The offset sigma is in the
        README.
    * - DR14
@@ -349,3 +349,9 @@ names.
      - Runs of the ripple bench at tt outside CI: phases held in the sharing state, and reltol 1e-6.
      - Met. With the phases static the bench gave 0.31 uV rms, and at reltol 1e-6 the ripple moved
        from 19.23 to 19.09 uV rms, both within 1 uV.
+   * - DR26
+     - A sigma over printed magnitudes understates the spread.
+     - low
+     - Sigma taken over the signed gain-8 error.
+     - The dc_gain bench, 30 samples at tt, signed error printed.
+     - Met. Sigma 0.047 % (README, mismatch).

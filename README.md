@@ -61,6 +61,8 @@ Every figure below comes from the sign-off run of this change (`signoff run sign
 | Hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | | 0.52 ns slow, 0.10 ns fast | flow, routed block |
 | Violations after detailed routing | none | | 0 | flow, routed block |
 
+Gain errors are taken against vmid at its pin; the datasheet's vmid pin row gives what a source impedance on vmid adds.
+
 The rows that are not met are listed in `signoff/pending` with the reason: the refresh ripple, the 20 us overload recovery at ss_cold, and two mismatch cases of the gain error at DC, at one crossing (doc/crossings.md) and at ff_hot. The causes and the attempts at each are in doc/design_notes.md. The logic's block is 4,378 um2 of standard cells in a core of 7,679 um2; its rules and results are in doc/logic.md, and the model's in doc/model.md.
 
 ### Supply current
@@ -84,8 +86,8 @@ From 30 fixed-seed mismatch samples at tt, each in the run and view named beside
 |---|---|---|
 | Input offset | row offset_sigma of the CI run, extracted core | sigma 1.37 mV; 1.95 mV on the first drawing, whose netlist listed the devices in another order, so that the same seeds drew other samples |
 | Offset by matched group | `make offset-breakdown`, schematic core | input pair 0.80 mV, sinks M7 M8 0.68 mV, R1 R2 0.44 mV, mirror 0.86 mV, the rest under 0.02 mV each; all devices together 1.95 mV |
-| Supply current with the refresh running at 50 MHz | `signoff sim signoff/cuedrive.toml idd --corner tt --samples 30`, extracted core | 54.0 to 71.3 uA, sigma 4.72 uA (7.5 % of 62.9 uA) |
-| Gain error at DC, gain 8 (the ladder's units) | `signoff sim signoff/cuedrive.toml dc_gain --corner tt --samples 30` before the core was drawn; the same with the drawn core in the ladder study (design notes, ladder mismatch) | sigma 0.025 %, worst 0.092 %; worst 0.108 % on the extracted core, one of 30 over 0.1 % |
+| Supply current with the refresh running at 50 MHz | `signoff sim signoff/cuedrive.toml idd --corner tt --samples 30`, extracted core | 52.2 to 75.2 uA, sigma 5.45 uA (8.7 % of 63.0 uA) |
+| Gain error at DC, gain 8 (the ladder's units) | `signoff sim signoff/cuedrive.toml dc_gain --corner tt --samples 30`, extracted core; the bench prints the error's magnitude, whose sigma the run gives as 0.029 %, so the signed error comes from the run's 30 sample decks run again in ngspice with it printed as well | sigma 0.047 % of the signed error; worst 0.108 %, one of 30 over 0.1 % |
 
 The offset groups add up to 1.42 mV in quadrature against 1.95 mV with every device drawn at once. Each group draws its own 30 samples, so each sigma carries about 13 % of sampling error, which does not cover the whole gap.
 

@@ -27,7 +27,7 @@ transmission gates set the gain. The IP has two parts:
 | vss | ground | 0 V | ground of both supplies |
 | vddd | supply | 1.08 to 1.32 V | input side of the level shifters, the logic's supply |
 | inp | input | 0.8 to 1.8 V | signal input, high impedance (PMOS gate) |
-| vmid | input | 1.3 V | mid-scale reference and foot of the ladder, about 120 kOhm to out, so it must source and sink the ladder's current |
+| vmid | input | 1.3 V | mid-scale reference and foot of the ladder, about 120 kOhm to out, so it must source and sink the ladder's current. Every gain error in this datasheet is taken against vmid at its pin. A source impedance on vmid adds (G - 1) times that impedance over the ladder's 120 kOhm at gain G, which lowers the gain: 0.058 % at gain 8 for the benches' 10 Ohm |
 | out | output | see operating conditions | driver output to the load |
 | ibias | input | 5 uA into the pin | bias reference, an NMOS diode to vss |
 | sel1, sel2, sel4, sel8 | input | 0 V or vddd | gain switches, one-hot, from sel_o[0] to sel_o[3] |

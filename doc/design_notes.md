@@ -118,8 +118,12 @@ from the same run, averaged over whole refresh periods.
   2.4 V drain and raised every bias current and Iq by 25%. A 0.8 um device gives 1.6 uA, the
   density of the other legs.
 - **Ladder mismatch.** With units of w 2 um, the DC gain error at gain 8 spread to 0.20% over 30
-  mismatch samples (sigma 0.053%), against the 0.1% of the function row. Units of four times the
-  area give 0.092% at worst and a sigma of 0.025% (dc_gain bench, 30 samples, schematic). At the
+  mismatch samples, against the 0.1% of the function row. Units of four times the area halve the
+  spread. The kit's rppd mismatch (smm_rsh, 1.5% um over the square root of W L) is 0.049% for one
+  unit of 4 by 232 um, and the gain-8 error follows the bottom unit almost one to one. On the
+  extracted core its sigma is 0.047% and the worst of 30 samples 0.108% at tt (`signoff sim
+  signoff/cuedrive.toml dc_gain --corner tt --samples 30`; the bench prints the error's magnitude,
+  so the signed error comes from that run's 30 sample decks run again with it printed). At the
   crossing of ss transistors with best passives (3.0 V, 125 C) the same 30 seeds on today's
   netlist gave 0.091% on the schematic core and 0.115% on the extracted core, since the draws
   follow the device order. Units of twice the area throughout cut that to 0.086% but left 44.9 deg
